@@ -28,5 +28,29 @@ build/%.spice: xschem/%.sch
 	  -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
+# ----------------------------------------------------------------------------
+# Control for d_cosim
+# ----------------------------------------------------------------------------
+
+cosim: build/nbm_control_cosim.vvp
+
+build/nbm_control_cosim.vvp: rtl/nbm_control.sv rtl/nbm_control_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(wildcard signoff/*.toml); do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@
 `timescale 1ns / 1ps
 
 module nbm_control_cosim (
-    input  logic [18:0] inputs,   // {TAP[15:0], FIRE, START, EN}
+    input  logic [18:0] inputs,   // {TAP[15:0], FIRE, START, EN}, first bridge element is the MSB
     output logic [9:0]  outputs   // {NRST, READY, CODE[7:0]}
 );
 

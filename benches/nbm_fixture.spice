@@ -1,0 +1,64 @@
+* ============================================================================
+* nbm_fixture.spice
+* Test fixture around the macro for the whole-circuit benches
+* ============================================================================
+* The supply reaches the macro through 1 ohm. IX and IREF are sunk by kit NMOS
+* mirrors with 1 pF on each pin, the digital pins are driven by kit buffers,
+* and every output is loaded by a kit buffer input. Drivers and loads run from
+* VBENCH, so the macro's supply current is the current of VSUP alone.
+
+.subckt nbm_fixture VSUP VBENCH EN_IN START_IN TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3
++ TRIM_IN4 TRIM_IN5 VDD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 READY
++ ix=128n iref=100n
+
+* ----------------------------------------------------------------------------
+* Supply
+* ----------------------------------------------------------------------------
+rsupply VSUP VDD 1
+
+* ----------------------------------------------------------------------------
+* Current sinks
+* ----------------------------------------------------------------------------
+* W/L 2u/4u at 16 to 255 nA keeps the mirror output saturated above 0.3 V.
+iix    VBENCH IX_DIODE {ix}
+xixd   IX_DIODE IX_DIODE 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xixo   IX       IX_DIODE 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+cix    IX 0 1p
+
+iiref  VBENCH IREF_DIODE {iref}
+xirefd IREF_DIODE IREF_DIODE 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xirefo IREF       IREF_DIODE 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+ciref  IREF 0 1p
+
+* ----------------------------------------------------------------------------
+* Input drivers
+* ----------------------------------------------------------------------------
+xen    EN    EN_IN    VBENCH 0 sg13g2_buf_1
+xstart START START_IN VBENCH 0 sg13g2_buf_1
+xtrim0 TRIM0 TRIM_IN0 VBENCH 0 sg13g2_buf_1
+xtrim1 TRIM1 TRIM_IN1 VBENCH 0 sg13g2_buf_1
+xtrim2 TRIM2 TRIM_IN2 VBENCH 0 sg13g2_buf_1
+xtrim3 TRIM3 TRIM_IN3 VBENCH 0 sg13g2_buf_1
+xtrim4 TRIM4 TRIM_IN4 VBENCH 0 sg13g2_buf_1
+xtrim5 TRIM5 TRIM_IN5 VBENCH 0 sg13g2_buf_1
+
+* ----------------------------------------------------------------------------
+* Macro
+* ----------------------------------------------------------------------------
+xdut VDD 0 EN START IX IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
++    CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 READY nunbiasmeter
+
+* ----------------------------------------------------------------------------
+* Output loads
+* ----------------------------------------------------------------------------
+xload0 LOAD0 CODE0 VBENCH 0 sg13g2_buf_1
+xload1 LOAD1 CODE1 VBENCH 0 sg13g2_buf_1
+xload2 LOAD2 CODE2 VBENCH 0 sg13g2_buf_1
+xload3 LOAD3 CODE3 VBENCH 0 sg13g2_buf_1
+xload4 LOAD4 CODE4 VBENCH 0 sg13g2_buf_1
+xload5 LOAD5 CODE5 VBENCH 0 sg13g2_buf_1
+xload6 LOAD6 CODE6 VBENCH 0 sg13g2_buf_1
+xload7 LOAD7 CODE7 VBENCH 0 sg13g2_buf_1
+xloadr LOADR READY VBENCH 0 sg13g2_buf_1
+
+.ends

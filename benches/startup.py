@@ -1,0 +1,34 @@
+# ============================================================================
+# startup.py
+# First conversion after supply ramp and enable
+# ============================================================================
+# The supply ramps in 5 us, EN rises at 6 us and START falls 20 us later.
+# The first code is compared with the second. The mid trim word saturates at
+# 255 nA, so word 0 runs as well and the larger difference is the figure.
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from nbm import runner
+
+WORDS = (31, 0)
+
+
+def body():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    ix = runner.spice_number(os.environ["SIGNOFF_IX"])
+    deltas = []
+    for word in WORDS:
+        conversion = runner.Conversion(ix, word, vdd, temp, conversions=2, startup=True)
+        codes, _, _ = runner.convert(conversion, folder / f"word{word}", f"word{word}")
+        print(f"first_code_w{word} = {codes[0]}")
+        print(f"second_code_w{word} = {codes[1]}")
+        deltas.append(abs(codes[0] - codes[1]))
+    print(f"first_code_delta_lsb = {max(deltas)}")
+
+
+runner.bench_main(body)

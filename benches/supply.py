@@ -1,0 +1,42 @@
+# ============================================================================
+# supply.py
+# Code shift from supply ripple and from the supply range
+# ============================================================================
+# At 128 nA and the mid trim word. A 20 mV peak-to-peak 10 MHz square ripple
+# with 1 ns edges is applied at eight phases of its period, and the supply is
+# set to both ends of its range at the corner's process and temperature.
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from nbm import runner
+
+IX       = 128e-9
+MID_WORD = 31
+RIPPLE   = 0.020
+PHASES   = 8
+ENDS     = (1.08, 1.32)
+
+
+def body():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+
+    def code(name, **settings):
+        conversion = runner.Conversion(IX, MID_WORD, settings.pop("vdd", vdd), temp, **settings)
+        codes, _, _ = runner.convert(conversion, folder / name, name)
+        print(f"code_{name} = {codes[0]}")
+        return codes[0]
+
+    clean = code("clean")
+    shifts = [abs(code(f"phase{k}", ripple=RIPPLE, ripple_phase=k / PHASES) - clean)
+              for k in range(PHASES)]
+    low, high = (code(f"vdd{end * 100:.0f}", vdd=end) for end in ENDS)
+    print(f"ripple_shift_lsb = {max(shifts)}")
+    print(f"vdd_shift_lsb = {abs(high - low)}")
+
+
+runner.bench_main(body)

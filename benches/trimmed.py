@@ -1,0 +1,47 @@
+# ============================================================================
+# trimmed.py
+# Code error after the production trim
+# ============================================================================
+# The product trim procedure runs on simulated conversions at 27 C and 1.2 V
+# on the corner's process. The trimmed word is then converted at 16, 64 and
+# 255 nA at the row's supply and temperature.
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from nbm import runner, trim
+
+TRIM_VDD  = 1.2
+TRIM_TEMP = 27
+CURRENTS  = (16, 64, 255)      # nA
+
+
+def body():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+
+    # Trim
+    def measure(current, word):
+        name = f"trim_{current:g}nA_w{word}"
+        codes, _, _ = runner.convert(runner.Conversion(current * 1e-9, word, TRIM_VDD, TRIM_TEMP),
+                                     folder / name, name)
+        print(f"reading = {word} {current:g} {codes[0]}")
+        return codes[0]
+
+    result, _ = trim.trim(measure)
+    print(f"word = {result.word}")
+    print(f"die_gain = {result.gain:.4f}")
+
+    # Code error
+    for current in CURRENTS:
+        name = f"check_{current}nA"
+        codes, _, _ = runner.convert(runner.Conversion(current * 1e-9, result.word, vdd, temp),
+                                     folder / name, name)
+        print(f"code_{current} = {codes[0]}")
+        print(f"error_{current}_lsb = {abs(codes[0] - current)}")
+
+
+runner.bench_main(body)

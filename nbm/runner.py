@@ -1,0 +1,229 @@
+# ============================================================================
+# runner.py
+# Whole-circuit conversions in ngspice for the command benches
+# ============================================================================
+"""Writes one deck a conversion around the bench fixture, runs ngspice on one
+thread and reads back the code and the conversion time.
+
+The deck takes the models, the corner and the cells from the sign-off header
+and netlist of the run, and overrides the supply and temperature where a
+bench needs another point (the trim runs at 27 C and 1.2 V on every process
+corner)."""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+LEVELS = ["spice/nunbiasmeter.spice", "spice/nbm_core.spice", "spice/nbm_ring.spice",
+          "benches/nbm_fixture.spice"]
+COSIM  = "build/nbm_control_cosim.vvp"
+OSDI   = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+START_FALL = 0.5e-6      # s, START falls here, after the operating point
+RAMP       = 5e-6        # s, supply ramp of the start-up runs
+EN_RISE    = 6e-6        # s
+SETTLE     = 20e-6       # s, EN to the first START, the loop's settling at 16 nA
+STARTUP_START = EN_RISE + SETTLE
+CELL_DELAY = 22e-9       # s, nominal, sets the stop time
+FIGURE     = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or printed less than the bench needs."""
+
+
+@dataclass
+class Conversion:
+    ix: float                       # A
+    word: int
+    vdd: float
+    temp: float
+    iref: float = 100e-9            # A
+    ripple: float = 0.0             # V peak to peak, square
+    ripple_freq: float = 10e6       # Hz
+    ripple_phase: float = 0.0       # fraction of a period
+    conversions: int = 1            # back to back
+    startup: bool = False           # supply ramp and EN before the first START
+
+    def first_start(self):
+        return STARTUP_START if self.startup else START_FALL
+
+    def span(self):
+        full = (min(self.ix, 300e-9) / self.iref * 100 + 8) * CELL_DELAY * 1.6
+        return full + 0.4e-6
+
+    def stop_time(self):
+        return self.first_start() + self.conversions * self.span()
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def spice_number(text):
+    """A number with an optional SPICE scale suffix, such as 16n or 1.2."""
+    match = re.fullmatch(r"\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*(meg|[fpnumk])?\s*", str(text),
+                         re.IGNORECASE)
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
+
+
+def header_lines(header_text, vdd, temp):
+    """The sign-off header with its supply and temperature replaced."""
+    lines = [line for line in header_text.splitlines()
+             if not re.match(r"^\s*\.(temp|param\s+vdd\s*=)", line, re.IGNORECASE)]
+    return lines + [f".temp {temp:g}", f".param vdd={vdd:g}"]
+
+
+def supply_source(conversion):
+    vdd = conversion.vdd
+    if conversion.startup:
+        return f"vsup vsup 0 pwl(0 0 {RAMP:g} {vdd:g})"
+    if conversion.ripple == 0:
+        return f"vsup vsup 0 {vdd:g}"
+    period = 1 / conversion.ripple_freq
+    low, high = vdd - conversion.ripple / 2, vdd + conversion.ripple / 2
+    delay = conversion.ripple_phase * period
+    return (f"vsup vsup 0 pulse({low:g} {high:g} {delay:g} 1n 1n "
+            f"{period / 2 - 1e-9:g} {period:g})")
+
+
+def enable_source(conversion):
+    vdd = conversion.vdd
+    if conversion.startup:
+        return f"ven en_in 0 pwl(0 0 {EN_RISE:g} 0 {EN_RISE + 1e-9:g} {vdd:g})"
+    return f"ven en_in 0 {vdd:g}"
+
+
+def start_source(conversion):
+    """START high at power-up, then one falling edge a conversion."""
+    vdd = conversion.vdd
+    points = ["0", f"{vdd:g}"]
+    for k in range(conversion.conversions):
+        fall = conversion.first_start() + k * conversion.span()
+        if k > 0:
+            points += [f"{fall - 200e-9:g}", "0", f"{fall - 199e-9:g}", f"{vdd:g}"]
+        points += [f"{fall:g}", f"{vdd:g}", f"{fall + 1e-9:g}", "0"]
+    return f"vstart start_in 0 pwl({' '.join(points)})"
+
+
+def deck_text(conversion, header_text, netlist, root=ROOT):
+    vdd = conversion.vdd
+    bits = [(conversion.word >> k) & 1 for k in range(6)]
+    lines = [f"* nunbiasmeter conversion at {conversion.ix * 1e9:g} nA, word {conversion.word}"]
+    lines += header_lines(header_text, vdd, conversion.temp)
+    lines += [f".include {netlist}"]
+    for level in LEVELS:
+        text = (Path(root) / level).read_text()
+        lines += [text.replace("$ROOT", str(root))]
+    lines += [
+        supply_source(conversion),
+        f"vbench vbench 0 {vdd:g}",
+        enable_source(conversion),
+        start_source(conversion),
+    ]
+    lines += [f"vtrim{k} trim_in{k} 0 {vdd * bit:g}" for k, bit in enumerate(bits)]
+    lines += [
+        "xfixture vsup vbench en_in start_in trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5",
+        "+ vdd code0 code1 code2 code3 code4 code5 code6 code7 ready nbm_fixture"
+        f" ix={conversion.ix:g} iref={conversion.iref:g}",
+        ".options method=gear reltol=1e-4",
+        ".save v(start_in) v(ready) i(vsup) " + " ".join(f"v(code{k})" for k in range(8)),
+        ".control",
+        f"tran 1n {conversion.stop_time():g} 0 2n",
+        f"let half = {vdd / 2:g}",
+    ]
+    # Bits are read 5 ns after READY, because an input above full scale sets
+    # CODE and READY in the same step.
+    for n in range(1, conversion.conversions + 1):
+        lines += [
+            f"meas tran t_start{n} when v(start_in)=half fall={n}",
+            f"meas tran t_ready{n} when v(ready)=half rise={n}",
+            f"let t_read = t_ready{n} + 5n",
+        ]
+        lines += [f"meas tran bit{n}_{k} find v(code{k}) at=$&t_read" for k in range(8)]
+        weighted = " + ".join(f"{1 << k} * (bit{n}_{k} gt half)" for k in range(8))
+        lines += [
+            f"let code{n} = {weighted}",
+            f"let t_conv{n} = (t_ready{n} - t_start{n}) * 1e6",
+            f'echo "code{n} = $&code{n}"',
+            f'echo "t_conv{n}_us = $&t_conv{n}"',
+            f"meas tran charge{n} integ i(vsup) from=t_start{n} to=t_ready{n}",
+        ]
+    # Supply current over the conversions alone, leaving out the idle gaps
+    charge = " + ".join(f"charge{n}" for n in range(1, conversion.conversions + 1))
+    busy = " + ".join(f"(t_ready{n} - t_start{n})" for n in range(1, conversion.conversions + 1))
+    lines += [
+        f"let i_avg = ({charge}) / ({busy})",
+        'echo "i_avg = $&i_avg"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+def parse_figures(text):
+    """Every 'name = number' line; a name printed twice keeps its last value."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def write_spiceinit(folder):
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {models / name}" for name in OSDI]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_deck(text, folder, name, needed):
+    """Run one deck in its own folder and return the figures it printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                            capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"{folder / name}.sp: ngspice exited with {result.returncode}")
+    figures = parse_figures(result.stdout)
+    missing = [key for key in needed if key not in figures]
+    if missing:
+        raise SimulationError(f"{folder / name}.sp: no figure {', '.join(missing)} in the log")
+    return figures
+
+
+def bench_main(body):
+    """Run a command bench body; a failed simulation exits non-zero."""
+    try:
+        body()
+    except (SimulationError, KeyError, ValueError) as error:
+        print(f"bench: error: {error}", flush=True)
+        raise SystemExit(1)
+
+
+def convert(conversion, folder, name, header=None, netlist=None):
+    """Codes, conversion times in us and the average supply current in A."""
+    header = Path(header or os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = netlist or os.environ["SIGNOFF_NETLIST"]
+    needed = [f"code{n}" for n in range(1, conversion.conversions + 1)]
+    figures = run_deck(deck_text(conversion, header, netlist), folder, name, needed + ["i_avg"])
+    codes = [int(round(figures[key])) for key in needed]
+    times = [figures.get(f"t_conv{n}_us") for n in range(1, conversion.conversions + 1)]
+    return codes, times, -figures["i_avg"]

@@ -1,0 +1,31 @@
+* ============================================================================
+* nbm_core.spice
+* Analog top of the bias-current monitor
+* ============================================================================
+* The ring and the neuron are released by the same NRST. The neuron's release
+* passes a half-size replica cell, so it starts half a cell delay after the
+* ring and the quantization is centred by +0.5 LSB.
+
+.subckt nbm_core VDD VSS EN IX IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
++ NRST FIRE T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
+
+* ----------------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------------
+xloop   VDD VSS EN IX IREF IY IYD IREFC nbm_tl
+xbias   VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IREFC VBP VBPC nbm_bias
+
+* ----------------------------------------------------------------------------
+* Neuron and its release
+* ----------------------------------------------------------------------------
+*       VDD VSS VBP VBPC NRST LAUNCH PREV NEXT TAP
+xdelay  VDD VSS VBP VBPC NRST VSS    VDD  VSS  NRST_NEURON nbm_delay
+xneuron VDD VSS VBP VBPC NRST_NEURON IY IYD FIRE nbm_neuron
+
+* ----------------------------------------------------------------------------
+* Ring
+* ----------------------------------------------------------------------------
+xring   VDD VSS VBP VBPC NRST T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
++       nbm_ring
+
+.ends

@@ -1,0 +1,92 @@
+# ============================================================================
+# test_runner.py
+# Tests of the whole-circuit conversion runner
+# ============================================================================
+
+import pytest
+
+from nbm import runner
+
+
+# ----------------------------------------------------------------------------
+# Numbers and figures
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, value", [
+    ("16n", 16e-9), ("255n", 255e-9), ("1.2", 1.2), ("2.55e-07", 2.55e-7), ("1meg", 1e6),
+])
+def test_spice_numbers(text, value):
+    assert runner.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "abc", "16 n a", "n16"])
+def test_garbled_spice_numbers_fail(text):
+    with pytest.raises(ValueError):
+        runner.spice_number(text)
+
+
+def test_figures_are_read_by_name():
+    log = "noise line\ncode1 = 1.330000e+02\nt_conv1_us = 2.9\nbad = \ncode1 = 134\n"
+    assert runner.parse_figures(log) == {"code1": 134.0, "t_conv1_us": 2.9}
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+HEADER = "* slow\n.lib models.lib mos_ss\n.option seed=3\n.temp 0\n.param vdd=1.08\n"
+
+
+def test_header_takes_the_run_supply_and_temperature():
+    lines = runner.header_lines(HEADER, 1.2, 27)
+    assert ".lib models.lib mos_ss" in lines and ".option seed=3" in lines
+    assert ".temp 0" not in lines and ".param vdd=1.08" not in lines
+    assert lines[-2:] == [".temp 27", ".param vdd=1.2"]
+
+
+def test_trim_word_sets_its_bits_lsb_first(tmp_path):
+    deck = runner.deck_text(runner.Conversion(128e-9, 0b100110, 1.2, 27), HEADER, "cells.spice")
+    levels = {f"vtrim{k}": line.split()[-1] for k in range(6)
+              for line in deck.splitlines() if line.startswith(f"vtrim{k} ")}
+    assert levels == {"vtrim0": "0", "vtrim1": "1.2", "vtrim2": "1.2",
+                      "vtrim3": "0", "vtrim4": "0", "vtrim5": "1.2"}
+
+
+def test_ripple_is_a_square_of_the_given_swing_and_phase():
+    conversion = runner.Conversion(128e-9, 31, 1.2, 27, ripple=0.02, ripple_phase=0.25)
+    source = runner.supply_source(conversion).split("pulse(")[1].rstrip(")").split()
+    low, high, delay, rise, fall, width, period = (runner.spice_number(v) for v in source)
+    assert (low, high) == (pytest.approx(1.19), pytest.approx(1.21))
+    assert period == pytest.approx(100e-9)
+    assert delay == pytest.approx(25e-9)
+    assert rise == fall == pytest.approx(1e-9)
+
+
+def test_start_falls_once_a_conversion():
+    conversion = runner.Conversion(255e-9, 31, 1.2, 27, conversions=3)
+    values = runner.start_source(conversion).split("pwl(")[1].rstrip(")").split()
+    levels = [float(v) for v in values[1::2]]
+    falls = sum(1 for a, b in zip(levels, levels[1:]) if a > b)
+    assert falls == 3
+
+
+# ----------------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------------
+
+def test_run_deck_reads_a_known_answer(tmp_path):
+    deck = "divider\nv1 a 0 1.2\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet x = v(b)\necho \"x = $&x\"\n.endc\n.end\n"
+    figures = runner.run_deck(deck, tmp_path, "divider", ["x"])
+    assert figures["x"] == pytest.approx(0.9)
+
+
+def test_run_deck_fails_on_a_missing_figure(tmp_path):
+    deck = "divider\nv1 a 0 1.2\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(runner.SimulationError, match="no figure x"):
+        runner.run_deck(deck, tmp_path, "divider", ["x"])
+
+
+def test_run_deck_fails_on_a_broken_deck(tmp_path):
+    deck = "broken\nv1 a 0 1.2\nx1 a 0 no_such_subcircuit\n.control\nop\nlet x = 1\necho \"x = $&x\"\n.endc\n.end\n"
+    with pytest.raises(runner.SimulationError):
+        runner.run_deck(deck, tmp_path, "broken", ["x"])
