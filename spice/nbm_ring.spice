@@ -1,0 +1,86 @@
+*==============================================================================
+* nbm_ring.spice
+* Ring of sixteen delay cells with tap buffers
+*==============================================================================
+* Cell 0 holds the pulse during reset. Every tap net carries the next cell's
+* PREV, the previous cell's NEXT, one tap buffer and two estimated 5 fF wires.
+
+.subckt nbm_ring VDD VSS VBP VBPC NRST T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
+
+*------------------------------------------------------------------------------
+* Cells
+*------------------------------------------------------------------------------
+Xcell0  VDD VSS VBP VBPC NRST VDD tap15 tap1  tap0  nbm_cell
+Xcell1  VDD VSS VBP VBPC NRST VSS tap0  tap2  tap1  nbm_cell
+Xcell2  VDD VSS VBP VBPC NRST VSS tap1  tap3  tap2  nbm_cell
+Xcell3  VDD VSS VBP VBPC NRST VSS tap2  tap4  tap3  nbm_cell
+Xcell4  VDD VSS VBP VBPC NRST VSS tap3  tap5  tap4  nbm_cell
+Xcell5  VDD VSS VBP VBPC NRST VSS tap4  tap6  tap5  nbm_cell
+Xcell6  VDD VSS VBP VBPC NRST VSS tap5  tap7  tap6  nbm_cell
+Xcell7  VDD VSS VBP VBPC NRST VSS tap6  tap8  tap7  nbm_cell
+Xcell8  VDD VSS VBP VBPC NRST VSS tap7  tap9  tap8  nbm_cell
+Xcell9  VDD VSS VBP VBPC NRST VSS tap8  tap10 tap9  nbm_cell
+Xcell10 VDD VSS VBP VBPC NRST VSS tap9  tap11 tap10 nbm_cell
+Xcell11 VDD VSS VBP VBPC NRST VSS tap10 tap12 tap11 nbm_cell
+Xcell12 VDD VSS VBP VBPC NRST VSS tap11 tap13 tap12 nbm_cell
+Xcell13 VDD VSS VBP VBPC NRST VSS tap12 tap14 tap13 nbm_cell
+Xcell14 VDD VSS VBP VBPC NRST VSS tap13 tap15 tap14 nbm_cell
+Xcell15 VDD VSS VBP VBPC NRST VSS tap14 tap0  tap15 nbm_cell
+
+*------------------------------------------------------------------------------
+* Tap buffers
+*------------------------------------------------------------------------------
+Xbuffer0  VDD VSS tap0  T0  nbm_tapbuf
+Xbuffer1  VDD VSS tap1  T1  nbm_tapbuf
+Xbuffer2  VDD VSS tap2  T2  nbm_tapbuf
+Xbuffer3  VDD VSS tap3  T3  nbm_tapbuf
+Xbuffer4  VDD VSS tap4  T4  nbm_tapbuf
+Xbuffer5  VDD VSS tap5  T5  nbm_tapbuf
+Xbuffer6  VDD VSS tap6  T6  nbm_tapbuf
+Xbuffer7  VDD VSS tap7  T7  nbm_tapbuf
+Xbuffer8  VDD VSS tap8  T8  nbm_tapbuf
+Xbuffer9  VDD VSS tap9  T9  nbm_tapbuf
+Xbuffer10 VDD VSS tap10 T10 nbm_tapbuf
+Xbuffer11 VDD VSS tap11 T11 nbm_tapbuf
+Xbuffer12 VDD VSS tap12 T12 nbm_tapbuf
+Xbuffer13 VDD VSS tap13 T13 nbm_tapbuf
+Xbuffer14 VDD VSS tap14 T14 nbm_tapbuf
+Xbuffer15 VDD VSS tap15 T15 nbm_tapbuf
+
+*------------------------------------------------------------------------------
+* Estimated wire loads, 5 fF on each cell-to-cell wire
+*------------------------------------------------------------------------------
+Cwire0_next  tap0  VSS 5f
+Cwire0_prev  tap0  VSS 5f
+Cwire1_next  tap1  VSS 5f
+Cwire1_prev  tap1  VSS 5f
+Cwire2_next  tap2  VSS 5f
+Cwire2_prev  tap2  VSS 5f
+Cwire3_next  tap3  VSS 5f
+Cwire3_prev  tap3  VSS 5f
+Cwire4_next  tap4  VSS 5f
+Cwire4_prev  tap4  VSS 5f
+Cwire5_next  tap5  VSS 5f
+Cwire5_prev  tap5  VSS 5f
+Cwire6_next  tap6  VSS 5f
+Cwire6_prev  tap6  VSS 5f
+Cwire7_next  tap7  VSS 5f
+Cwire7_prev  tap7  VSS 5f
+Cwire8_next  tap8  VSS 5f
+Cwire8_prev  tap8  VSS 5f
+Cwire9_next  tap9  VSS 5f
+Cwire9_prev  tap9  VSS 5f
+Cwire10_next tap10 VSS 5f
+Cwire10_prev tap10 VSS 5f
+Cwire11_next tap11 VSS 5f
+Cwire11_prev tap11 VSS 5f
+Cwire12_next tap12 VSS 5f
+Cwire12_prev tap12 VSS 5f
+Cwire13_next tap13 VSS 5f
+Cwire13_prev tap13 VSS 5f
+Cwire14_next tap14 VSS 5f
+Cwire14_prev tap14 VSS 5f
+Cwire15_next tap15 VSS 5f
+Cwire15_prev tap15 VSS 5f
+
+.ends nbm_ring
