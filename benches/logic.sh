@@ -22,7 +22,7 @@ grep '^FAIL\|^UNKNOWN' "$work/control_tb.log" "$work/reset_tb.log" | head -40 ||
 
 # Figures
 # A bench that stops before its summary line has not run, so it fails here.
-for pair in "control_tb cases" "control_tb failures" "reset_tb unknown_after_reset"; do
+for pair in "control_tb cases" "control_tb failures" "control_tb overflow_failures" "reset_tb unknown_after_reset"; do
     set -- $pair
     line=$(grep -E "^$2 = [0-9]+$" "$work/$1.log") || { echo "logic: no '$2' line in $1.log" >&2; exit 1; }
     echo "$line"

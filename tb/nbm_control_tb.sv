@@ -28,8 +28,10 @@ module nbm_control_tb;
     int   expected_edges_to_ready;
     logic expected_valid;
 
-    int failures = 0;
-    int cases    = 0;
+    int failures          = 0;
+    int cases             = 0;
+    int overflow_failures = 0;
+    bit near_full_scale   = 0;
 
     nbm_control dut (
         .EN    (EN),
@@ -88,6 +90,7 @@ module nbm_control_tb;
 
     task automatic fail(input string what);
         failures++;
+        if (near_full_scale) overflow_failures++;
         $display("FAIL at %.3f ns: %s", $realtime / 1ns, what);
     endtask
 
@@ -170,7 +173,10 @@ module nbm_control_tb;
         check_known("after EN");
 
         // FIRE before and after every tap edge
+        // Codes 241 to 255 are counted apart, because a counter that
+        // overflows early reads 255 there.
         for (int n = 0; n <= 256; n++) begin
+            near_full_scale = (n >= 241);
             convert((n + 1) * CELL - 0.1ns, $sformatf("n=%0d, FIRE 0.1 ns before an edge", n));
             convert((n + 1) * CELL - 0.5ns, $sformatf("n=%0d, FIRE 0.5 ns before an edge", n));
             convert((n + 1) * CELL - 1.0ns, $sformatf("n=%0d, FIRE 1 ns before an edge", n));
@@ -180,6 +186,8 @@ module nbm_control_tb;
                 convert(n * CELL + 1.0ns, $sformatf("n=%0d, FIRE 1 ns after an edge", n));
             end
         end
+
+        near_full_scale = 0;
 
         // Above full scale
         convert(-1.0, "no FIRE");
@@ -221,6 +229,7 @@ module nbm_control_tb;
 
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);
+        $display("overflow_failures = %0d", overflow_failures);
         $finish;
     end
 
