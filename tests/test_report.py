@@ -1,0 +1,60 @@
+# ============================================================================
+# test_report.py
+# Tests of the README results table generator
+# ============================================================================
+
+import pytest
+
+from nbm import report
+from tests.test_trim import CASES, ROOT
+
+CONFIG = ROOT / "signoff" / "nunbiasmeter.toml"
+
+
+def test_rows_take_their_figures_by_name():
+    table = report.read_table(CASES / "report_table.md")
+    block = report.markdown(report.spec_rows(CONFIG), table, "signoff run x")
+    lines = block.splitlines()
+    function = [line for line in lines if line.startswith("| function_typical |")]
+    conversion = [line for line in lines if line.startswith("| conversion_time |")]
+    assert function == ["| function_typical | 96 to 160 | 133 | LSB | typical | schematic | met on the schematic |"]
+    assert conversion[0].split("|")[3].strip() == "8.9"
+    assert conversion[0].split("|")[5].strip() == "slow"
+
+
+def test_rows_missing_from_the_run_say_so():
+    table = report.read_table(CASES / "report_table.md")
+    block = report.markdown(report.spec_rows(CONFIG), table, "signoff run x")
+    inl = [line for line in block.splitlines() if line.startswith("| inl |")]
+    assert inl[0].endswith("| not run |")
+
+
+def test_every_locked_row_is_listed_once():
+    rows = report.spec_rows(CONFIG)
+    names = [row["name"] for row in rows]
+    assert len(names) == len(set(names))
+    assert {"function_typical", "code_error_16", "logic_bench", "model_agreement"} <= set(names)
+
+
+def test_missing_table_fails():
+    with pytest.raises(report.ReportError, match="no such file"):
+        report.read_table(CASES / "no_such_table.md")
+
+
+def test_garbled_table_fails():
+    with pytest.raises(report.ReportError, match="unexpected columns"):
+        report.read_table(CASES / "report_garbled.md")
+
+
+def test_readme_without_markers_fails(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("# title\n")
+    with pytest.raises(report.ReportError, match="no results markers"):
+        report.update(readme, "block")
+
+
+def test_update_replaces_only_the_block(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"head\n{report.BEGIN}\nold\n{report.END}\ntail\n")
+    report.update(readme, f"{report.BEGIN}\nnew\n{report.END}")
+    assert readme.read_text() == f"head\n{report.BEGIN}\nnew\n{report.END}\ntail\n"

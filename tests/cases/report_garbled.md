@@ -1,0 +1,3 @@
+| Row | Limit | Worst |
+|---|---|---|
+| Untrimmed code | 96 to 160 | 133 |
