@@ -6,7 +6,7 @@
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON     ?= python3
-CELLS      := nbm_tl nbm_neuron nbm_cell nbm_delay nbm_tapbuf nbm_bias
+CELLS      := nbm_tl nbm_neuron nbm_cell nbm_delay nbm_source nbm_tapbuf nbm_bias
 NETLISTS   := $(CELLS:%=build/%.spice)
 
 .PHONY: all netlists cosim test signoff design clean

@@ -28,17 +28,25 @@ xfixture vsup vbench en_in start_in trim_in0 trim_in1 trim_in2 trim_in3 trim_in4
 +        vdd code0 code1 code2 code3 code4 code5 code6 code7 ready nbm_fixture ix=128n iref=100n
 
 .options method=gear reltol=1e-4
-.save v(vsup) v(start_in) v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+.save v(vsup) v(start_in) v(ready) v(xfixture.xdut.nrst) v(xfixture.xdut.xcore.nrst_neuron) v(xfixture.xdut.t1) v(xfixture.xdut.t2) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 
 .control
 tran 1n 5u 0 2n
-meas tran t_start when v(start_in)=0.6 fall=1
-meas tran t_ready when v(ready)=0.6 rise=1
-let t_conv_us = (t_ready - t_start) * 1e6
 let last = length(time) - 1
 let half = 0.5 * v(vsup)[last]
+meas tran t_start when v(start_in)=half fall=1
+meas tran t_ready when v(ready)=half rise=1
+let t_conv_us = (t_ready - t_start) * 1e6
 let code_128 = (v(code0)[last] gt half) + 2 * (v(code1)[last] gt half) + 4 * (v(code2)[last] gt half) + 8 * (v(code3)[last] gt half) + 16 * (v(code4)[last] gt half) + 32 * (v(code5)[last] gt half) + 64 * (v(code6)[last] gt half) + 128 * (v(code7)[last] gt half)
 echo "code_128 = $&code_128"
 echo "t_conv_us = $&t_conv_us"
+
+* Release offset in cell delays. The count is floor(TN/tD + 1 + (t_neuron -
+* t_first)/tD), so the offset 1 + (t_neuron - t_first)/tD centres it at 0.5.
+meas tran t_neuron when v(xfixture.xdut.xcore.nrst_neuron)=half rise=1
+meas tran t_first when v(xfixture.xdut.t1)=half rise=1
+meas tran t_second when v(xfixture.xdut.t2)=half rise=1
+let release_offset_lsb = 1 + (t_neuron - t_first) / (t_second - t_first)
+echo "release_offset_lsb = $&release_offset_lsb"
 .endc
 .end

@@ -18,8 +18,9 @@ xbias   VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IREFC VBP VBPC nbm_bias
 * ----------------------------------------------------------------------------
 * Neuron and its release
 * ----------------------------------------------------------------------------
-*       VDD VSS VBP VBPC NRST LAUNCH PREV NEXT TAP
-xdelay  VDD VSS VBP VBPC NRST VSS    VDD  VSS  NRST_NEURON nbm_delay
+xdelay_source VDD VSS VBP VBPC NRST DELAY_SRC nbm_source
+*       VDD VSS VBP SRC       NRST LAUNCH PREV NEXT TAP
+xdelay  VDD VSS VBP DELAY_SRC NRST VSS    VDD  VSS  NRST_NEURON nbm_delay
 xneuron VDD VSS VBP VBPC NRST_NEURON IY IYD FIRE nbm_neuron
 
 * ----------------------------------------------------------------------------

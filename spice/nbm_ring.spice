@@ -4,28 +4,35 @@
 *==============================================================================
 * Cell 0 holds the pulse during reset. Every tap net carries the next cell's
 * PREV, the previous cell's NEXT, one tap buffer and two estimated 5 fF wires.
+* One source feeds the cells in turn through SRC, an estimated 20 fF trunk.
 
 .subckt nbm_ring VDD VSS VBP VBPC NRST T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 
 *------------------------------------------------------------------------------
+* Shared source
+*------------------------------------------------------------------------------
+Xsource VDD VSS VBP VBPC NRST source nbm_source
+Cwire_source source VSS 20f
+
+*------------------------------------------------------------------------------
 * Cells
 *------------------------------------------------------------------------------
-Xcell0  VDD VSS VBP VBPC NRST VDD tap15 tap1  tap0  nbm_cell
-Xcell1  VDD VSS VBP VBPC NRST VSS tap0  tap2  tap1  nbm_cell
-Xcell2  VDD VSS VBP VBPC NRST VSS tap1  tap3  tap2  nbm_cell
-Xcell3  VDD VSS VBP VBPC NRST VSS tap2  tap4  tap3  nbm_cell
-Xcell4  VDD VSS VBP VBPC NRST VSS tap3  tap5  tap4  nbm_cell
-Xcell5  VDD VSS VBP VBPC NRST VSS tap4  tap6  tap5  nbm_cell
-Xcell6  VDD VSS VBP VBPC NRST VSS tap5  tap7  tap6  nbm_cell
-Xcell7  VDD VSS VBP VBPC NRST VSS tap6  tap8  tap7  nbm_cell
-Xcell8  VDD VSS VBP VBPC NRST VSS tap7  tap9  tap8  nbm_cell
-Xcell9  VDD VSS VBP VBPC NRST VSS tap8  tap10 tap9  nbm_cell
-Xcell10 VDD VSS VBP VBPC NRST VSS tap9  tap11 tap10 nbm_cell
-Xcell11 VDD VSS VBP VBPC NRST VSS tap10 tap12 tap11 nbm_cell
-Xcell12 VDD VSS VBP VBPC NRST VSS tap11 tap13 tap12 nbm_cell
-Xcell13 VDD VSS VBP VBPC NRST VSS tap12 tap14 tap13 nbm_cell
-Xcell14 VDD VSS VBP VBPC NRST VSS tap13 tap15 tap14 nbm_cell
-Xcell15 VDD VSS VBP VBPC NRST VSS tap14 tap0  tap15 nbm_cell
+Xcell0  VDD VSS VBP source NRST VDD tap15 tap1  tap0  nbm_cell
+Xcell1  VDD VSS VBP source NRST VSS tap0  tap2  tap1  nbm_cell
+Xcell2  VDD VSS VBP source NRST VSS tap1  tap3  tap2  nbm_cell
+Xcell3  VDD VSS VBP source NRST VSS tap2  tap4  tap3  nbm_cell
+Xcell4  VDD VSS VBP source NRST VSS tap3  tap5  tap4  nbm_cell
+Xcell5  VDD VSS VBP source NRST VSS tap4  tap6  tap5  nbm_cell
+Xcell6  VDD VSS VBP source NRST VSS tap5  tap7  tap6  nbm_cell
+Xcell7  VDD VSS VBP source NRST VSS tap6  tap8  tap7  nbm_cell
+Xcell8  VDD VSS VBP source NRST VSS tap7  tap9  tap8  nbm_cell
+Xcell9  VDD VSS VBP source NRST VSS tap8  tap10 tap9  nbm_cell
+Xcell10 VDD VSS VBP source NRST VSS tap9  tap11 tap10 nbm_cell
+Xcell11 VDD VSS VBP source NRST VSS tap10 tap12 tap11 nbm_cell
+Xcell12 VDD VSS VBP source NRST VSS tap11 tap13 tap12 nbm_cell
+Xcell13 VDD VSS VBP source NRST VSS tap12 tap14 tap13 nbm_cell
+Xcell14 VDD VSS VBP source NRST VSS tap13 tap15 tap14 nbm_cell
+Xcell15 VDD VSS VBP source NRST VSS tap14 tap0  tap15 nbm_cell
 
 *------------------------------------------------------------------------------
 * Tap buffers

@@ -44,8 +44,12 @@ Input, follower and unit gate
 At fast hot a 1 nA unit needs a VGS of only about 60 mV,
 so a unit wired as a diode would sit in triode.
 The follower lifts IREFC above the unit gate, which keeps the
-input devices saturated, and IREFC also biases every cascode.} -400 -1600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 -1000 0 0 {name=Minput_top l=37u w=15.3u ng=102 m=1 model=sg13_lv_nmos spiceprefix=X
+input devices saturated, and IREFC also biases every cascode.
+Only the 100 nA reference charges IREFC, so the cascode fingers
+are short to keep its gate load small. The follower runs at
+several times IREF so that the large unit gate stays a fast pole
+and the loop settles within 20 us of EN at every corner.} -400 -1600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -1000 0 0 {name=Minput_top l=5u w=15.3u ng=102 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.952p ad=2.907p ps=54.96u pd=54.06u}
 C {lab_pin.sym} -280 -1030 0 0 {name=l9 sig_type=std_logic lab=IREFC}
@@ -61,7 +65,7 @@ C {lab_pin.sym} -280 -770 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -280 -800 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {102 units of 0.2u/50u: W/L 1/250 keeps VGS above 0
 at fast hot, 10 um2 a unit for matching
-cascode 0.15u/37u a unit, same density} -260 -760 0 0 0.2 0.2 {}
+cascode 0.15u/5u a unit in every branch} -260 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1200 0 0 {name=Mfollower_switch l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -69,28 +73,29 @@ C {lab_pin.sym} 20 -1230 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -1170 0 0 {name=l18 sig_type=std_logic lab=FOLLOWER}
 C {lab_pin.sym} -20 -1200 0 0 {name=l19 sig_type=std_logic lab=EN_N}
 C {lab_pin.sym} 20 -1200 0 0 {name=l20 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1000 0 0 {name=Mfollower l=20u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1000 0 0 {name=Mfollower l=12u w=4.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=1.428p ad=1.428p ps=9.08u pd=9.08u}
 C {lab_pin.sym} 20 -1030 0 0 {name=l21 sig_type=std_logic lab=FOLLOWER}
 C {lab_pin.sym} -20 -1000 0 0 {name=l22 sig_type=std_logic lab=IREFC}
 C {lab_pin.sym} 20 -970 0 0 {name=l23 sig_type=std_logic lab=UNIT_GATE}
 C {lab_pin.sym} 20 -1000 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {W/L 1/33: VGS near 0.2 V at fast hot,
-so the unit cascodes keep 6 UT} 40 -1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -800 0 0 {name=Msink l=8u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {W/L 0.35: IREFC near 0.54 V at slow cold,
+unit cascodes keep 10 UT at fast hot} 40 -1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -800 0 0 {name=Msink l=5u w=50u ng=250 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+as=9.56p ad=9.5p ps=146u pd=145u}
 C {lab_pin.sym} 20 -830 0 0 {name=l25 sig_type=std_logic lab=UNIT_GATE}
 C {lab_pin.sym} -20 -800 0 0 {name=l26 sig_type=std_logic lab=UNIT_GATE}
 C {lab_pin.sym} 20 -770 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -800 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {W/L 3/4: about 80 nA of follower
-current at typical, for phase margin} 40 -760 0 0 0.2 0.2 {}
+T {250 fingers of 0.2u/5u: 0.5 to 1 uA of
+follower current, for phase margin.
+Unit finger width, so it tracks the units.} 40 -760 0 0 0.2 0.2 {}
 T {----------------------------------------------------------
 Fixed 71 units
 ----------------------------------------------------------} 280 -1600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1000 0 0 {name=Mfixed_top l=37u w=10.65u ng=71 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1000 0 0 {name=Mfixed_top l=5u w=10.65u ng=71 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.046p ad=2.046p ps=38.08u pd=38.08u}
 C {lab_pin.sym} 320 -1030 0 0 {name=l29 sig_type=std_logic lab=SUM}
@@ -125,7 +130,7 @@ C {lab_pin.sym} 620 -1230 0 0 {name=l41 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 580 -1200 0 0 {name=l42 sig_type=std_logic lab=TRIM0}
 C {lab_pin.sym} 620 -1170 0 0 {name=l43 sig_type=std_logic lab=BRANCH0}
 C {lab_pin.sym} 620 -1200 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -1000 0 0 {name=Mbit0_top l=37u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -1000 0 0 {name=Mbit0_top l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 620 -1030 0 0 {name=l45 sig_type=std_logic lab=BRANCH0}
@@ -155,7 +160,7 @@ C {lab_pin.sym} 920 -1230 0 0 {name=l57 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 880 -1200 0 0 {name=l58 sig_type=std_logic lab=TRIM1}
 C {lab_pin.sym} 920 -1170 0 0 {name=l59 sig_type=std_logic lab=BRANCH1}
 C {lab_pin.sym} 920 -1200 0 0 {name=l60 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -1000 0 0 {name=Mbit1_top l=37u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -1000 0 0 {name=Mbit1_top l=5u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.057p ps=1.96u pd=1.06u}
 C {lab_pin.sym} 920 -1030 0 0 {name=l61 sig_type=std_logic lab=BRANCH1}
@@ -184,7 +189,7 @@ C {lab_pin.sym} 1220 -1230 0 0 {name=l73 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 1180 -1200 0 0 {name=l74 sig_type=std_logic lab=TRIM2}
 C {lab_pin.sym} 1220 -1170 0 0 {name=l75 sig_type=std_logic lab=BRANCH2}
 C {lab_pin.sym} 1220 -1200 0 0 {name=l76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -1000 0 0 {name=Mbit2_top l=37u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -1000 0 0 {name=Mbit2_top l=5u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.159p ad=0.114p ps=3.02u pd=2.12u}
 C {lab_pin.sym} 1220 -1030 0 0 {name=l77 sig_type=std_logic lab=BRANCH2}
@@ -213,7 +218,7 @@ C {lab_pin.sym} 1520 -1230 0 0 {name=l89 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 1480 -1200 0 0 {name=l90 sig_type=std_logic lab=TRIM3}
 C {lab_pin.sym} 1520 -1170 0 0 {name=l91 sig_type=std_logic lab=BRANCH3}
 C {lab_pin.sym} 1520 -1200 0 0 {name=l92 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -1000 0 0 {name=Mbit3_top l=37u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -1000 0 0 {name=Mbit3_top l=5u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.273p ad=0.228p ps=5.14u pd=4.24u}
 C {lab_pin.sym} 1520 -1030 0 0 {name=l93 sig_type=std_logic lab=BRANCH3}
@@ -242,7 +247,7 @@ C {lab_pin.sym} 1820 -1230 0 0 {name=l105 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 1780 -1200 0 0 {name=l106 sig_type=std_logic lab=TRIM4}
 C {lab_pin.sym} 1820 -1170 0 0 {name=l107 sig_type=std_logic lab=BRANCH4}
 C {lab_pin.sym} 1820 -1200 0 0 {name=l108 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -1000 0 0 {name=Mbit4_top l=37u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -1000 0 0 {name=Mbit4_top l=5u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.501p ad=0.456p ps=9.38u pd=8.48u}
 C {lab_pin.sym} 1820 -1030 0 0 {name=l109 sig_type=std_logic lab=BRANCH4}
@@ -271,7 +276,7 @@ C {lab_pin.sym} 2120 -1230 0 0 {name=l121 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 2080 -1200 0 0 {name=l122 sig_type=std_logic lab=TRIM5}
 C {lab_pin.sym} 2120 -1170 0 0 {name=l123 sig_type=std_logic lab=BRANCH5}
 C {lab_pin.sym} 2120 -1200 0 0 {name=l124 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -1000 0 0 {name=Mbit5_top l=37u w=4.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -1000 0 0 {name=Mbit5_top l=5u w=4.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.957p ad=0.912p ps=17.86u pd=16.96u}
 C {lab_pin.sym} 2120 -1030 0 0 {name=l125 sig_type=std_logic lab=BRANCH5}
@@ -377,7 +382,7 @@ C {lab_pin.sym} 3480 -1000 0 0 {name=l166 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 3520 -970 0 0 {name=l167 sig_type=std_logic lab=REPLICA}
 C {lab_pin.sym} 3520 -1000 0 0 {name=l168 sig_type=std_logic lab=VSS}
 T {L 10u: leakage with EN low} 3540 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -800 0 0 {name=Mreplica_top l=37u w=7.65u ng=51 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -800 0 0 {name=Mreplica_top l=5u w=7.65u ng=51 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.476p ad=1.476p ps=27.48u pd=27.48u}
 C {lab_pin.sym} 3520 -830 0 0 {name=l169 sig_type=std_logic lab=REPLICA}

@@ -19,10 +19,10 @@ C {iopin.sym} -300 240 0 0 {name=p7 lab=IYD}
 C {opin.sym} -300 280 0 0 {name=p8 lab=FIRE}
 T {VBPC is not used here. The port keeps the neuron's bias pins the same as the cells'.} -300 340 0 0 0.2 0.2 {}
 T {Ramp capacitor and reset} 0 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 100 100 0 0 {name=Cneuron model=cap_cmim w=4.9e-6 l=4.9e-6 m=15 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 100 0 0 {name=Cneuron model=cap_cmim w=4.9e-6 l=4.9e-6 m=14 spiceprefix=X}
 C {lab_pin.sym} 100 70 0 0 {name=l1 lab=IY}
 C {lab_pin.sym} 100 130 0 0 {name=l2 lab=VSS}
-T {15 cell units, CN/CD about 11 with parasitics; m shares one draw of 0.2% sigma} 150 90 0 0 0.2 0.2 {}
+T {14 cell units, set by the whole-circuit code at 128 nA; m shares one draw of 0.2% sigma} 150 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 350 0 0 {name=Mreset l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -45,22 +45,22 @@ C {lab_pin.sym} 80 850 0 0 {name=l12 lab=NRST}
 C {lab_pin.sym} 120 880 0 0 {name=l13 lab=VSS}
 C {lab_pin.sym} 120 850 0 0 {name=l14 lab=VSS}
 T {Trip stage, as in nbm_cell} 400 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=Mtrip l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=Mtrip l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 420 70 0 0 {name=l15 lab=trip}
 C {lab_pin.sym} 380 100 0 0 {name=l16 lab=IY}
 C {lab_pin.sym} 420 130 0 0 {name=l17 lab=VSS}
 C {lab_pin.sym} 420 100 0 0 {name=l18 lab=VSS}
-T {2 um2: VT mismatch 2.8 mV, L 2u: low DIBL} 450 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 350 0 0 {name=Mload l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {2 um2: VT mismatch 2.8 mV, W/L 2: trip below 0.5 V at slow} 450 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 350 0 0 {name=Mload l=1u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 420 320 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 380 350 0 0 {name=l20 lab=VBP}
 C {lab_pin.sym} 420 380 0 0 {name=l21 lab=trip}
 C {lab_pin.sym} 420 350 0 0 {name=l22 lab=VDD}
-T {one bias unit, 98 nA} 450 340 0 0 0.2 0.2 {}
+T {about 2.5 uA on VBP, the cell's load} 450 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=Minv_p l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}

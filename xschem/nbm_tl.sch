@@ -103,14 +103,14 @@ C {lab_pin.sym} 1820 370 2 0 {name=l35 lab=refc_drain}
 C {lab_pin.sym} 1820 400 2 0 {name=l36 lab=refc_drain}
 
 T {Servos} 0 280 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 400 0 0 {name=MS l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 400 0 0 {name=MS l=1.5u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 740 430 2 0 {name=l37 lab=x_source}
 C {lab_pin.sym} 700 400 0 0 {name=l38 lab=IX}
 C {lab_pin.sym} 740 370 2 0 {name=l39 lab=feed_source}
 C {lab_pin.sym} 740 400 2 0 {name=l40 lab=VDD}
-T {flipped follower feeds x_source. W/L 1/8: VSG exceeds VSG(MY) by 0.1 V} 620 450 0 0 0.2 0.2 {}
+T {flipped follower feeds x_source. W/L 1: feeds MX, MDAMP and MXSINK, stays out of deep triode at fast hot 255 nA} 620 450 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 400 0 0 {name=MF l=0.75u w=42u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -249,3 +249,22 @@ C {lab_pin.sym} 700 1600 0 0 {name=l106 lab=EN}
 C {lab_pin.sym} 740 1630 2 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 740 1600 2 0 {name=l108 lab=VSS}
 T {cuts the follower, which conducts while loop_gate is held high} 620 1650 0 0 0.2 0.2 {}
+T {Servo damping} 2160 280 0 0 0.4 0.4 {}
+T {x_source carries the large MY and MYD gates, and MX alone gives it a conductance of only gm(MX), which is too slow at 16 nA.
+MDAMP adds a source conductance that scales with IX, and MXSINK raises the current and gm of MS. Neither current passes the IX pin, so the loop law is unchanged.} 2160 160 0 0 0.2 0.2 {}
+T {W/L 168, three times MX: conductance about 3 gm(MX)} 2060 450 0 0 0.2 0.2 {}
+T {IREF/4 from bias_n} 2060 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 400 0 0 {name=MDAMP l=0.75u w=126u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=24.99p ad=23.94p ps=147.3u pd=139.7u}
+C {lab_pin.sym} 2180 430 2 0 {name=l109 lab=VSS}
+C {lab_pin.sym} 2140 400 0 0 {name=l110 lab=loop_gate}
+C {lab_pin.sym} 2180 370 2 0 {name=l111 lab=x_source}
+C {lab_pin.sym} 2180 400 2 0 {name=l112 lab=x_source}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 800 0 0 {name=MXSINK l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2180 770 2 0 {name=l113 lab=x_source}
+C {lab_pin.sym} 2140 800 0 0 {name=l114 lab=bias_n}
+C {lab_pin.sym} 2180 830 2 0 {name=l115 lab=VSS}
+C {lab_pin.sym} 2180 800 2 0 {name=l116 lab=VSS}

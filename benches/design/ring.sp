@@ -123,6 +123,7 @@ while k < 16
 end
 let spread_ns = (dmax - dmin) * 1e9
 echo "spread_ns = $&spread_ns"
+rusage all
 quit
 .endc
 .end

@@ -4,6 +4,8 @@ The first nbm_cell switched its cascoded source on and off with a series switch 
 
 Releasing the clear of CD about 0.4 ns after the switch closed still left a jump of 0.33 V, because the cascode's source node settles with a time constant of about C·n·UT/IC, near 1.6 ns.
 
-The source now runs at all times and is steered by an NMOS pair, to VSS while the cell is idle and to CD while it charges, so the source and cascode nodes keep their operating points. The cell then fired after 21.4 ns with the ramp starting within 20 mV of ground (cell_delay, typical). The cost is that all 16 sources conduct, about 15.5 uA and 18.6 uW at 1.2 V, which breaks the power budget of the architecture. One shared source for the ring, with a switch in each cell, would keep the steering and the power, but it needs a current port on the cell.
+The next cut kept a source in every cell, running at all times and steered to VSS while the cell was idle. It fired after 21.4 ns with the ramp starting within 20 mV of ground, but all 16 sources conducted, about 15.5 uA and 18.6 uW at 1.2 V, which broke the power budget of the architecture. A PMOS steering switch did not conduct until the cascode drain had charged to about |VTP| above ground and was replaced by an NMOS.
 
-A PMOS steering switch was tried first. It did not conduct until the cascode drain had charged to about |VTP| above ground, which delayed the ramp by about 4 ns at the slow corner (cell_delay, slow). The switch is now an NMOS.
+The ring now has one source, nbm_source, that never stops. It is dumped to VSS while NRST is low and otherwise feeds the cells in turn through the shared node SRC. Each cell connects SRC to its CD through two series NMOS switches, one closed by PREV and one held closed by the trip node, so a cell lets go of SRC as its trip node falls, before its TAP rises and closes the next cell's switch. SRC floats for that gap and returns to the same level at every handoff, so its charge cancels and tD = CD·vopen/IC. The cell_delay bench (schematic, typical) shows an IC of 0.955 uA, a source that conducts alone, and SRC peaking at 0.37 V during the handoff.
+
+Two costs remain. The first cell after the release must also charge SRC from ground, so it takes about two cell delays (ring bench, typical, first_ns = 25.5 ns against tD = 12.7 ns). At the slow corner the series switches drop about 0.33 V at IC and SRC rises to 0.90 V during the handoff, so the cascode leaves saturation (cell_delay, slow, vsd_cascode = 0.19 V at the trip and src_peak = 0.90 V). Wider switches or a shorter handoff gap are needed before the slow corner meets the headroom of the architecture.

@@ -1,5 +1,16 @@
-# Trip stage: latency of the 98 nA stage on the fast cell ramp
+# Trip stage: latency on the fast cell ramp
 
-The trip stage (an NMOS Mtrip against one 98 nA bias unit) trips at 0.21 V on the slow neuron ramp (neuron bench, typical, IY = 78.125 nA) but at 0.34 V on the cell ramp of about 19 mV/ns (cell_delay, typical), both measured where the trip node crosses half the supply. Above the static trip point the current of Mtrip grows by e only every n·UT divided by the ramp slope, about 1.9 ns, and the 98 nA load must first discharge the trip node's few femtofarads, so the cell ramp overshoots by about 0.13 V.
+The first trip stage (an NMOS Mtrip, w=1u l=2u, against one 98 nA bias unit) tripped at 0.21 V on the slow neuron ramp (neuron bench, typical, IY = 78.125 nA) but at 0.34 V on the cell ramp of about 19 mV/ns (cell_delay, typical), both measured where the trip node crosses half the supply. Above the static trip point the current of Mtrip grows by e only every n·UT divided by the ramp slope, and the 98 nA load must first swing the trip node's few femtofarads, so the cell ramp overshot by about 0.13 V.
 
-The effective trip voltage of the cells is therefore about 60% higher than the neuron's, and the overshoot scales with n·UT, so it moves with temperature. The neuron shows the same effect on a smaller scale, from 0.209 V at 39 nA to 0.233 V at 625 nA. Neither is fixed in this cut. A faster comparator for the cells (a preamplifier or a larger trip current) or a trip point set well above the overshoot is needed before the VTR terms cancel as the gain equation assumes.
+The trip stage is now Mtrip w=2u l=1u against a load of w=1.5u l=1u on VBP, about 2 uA, in the neuron and the cells alike. The cells' trip node carries only Mtrip, the load, one switch gate and a small tap inverter, and the hold device that keeps a fired ramp high is driven from TAP. Because the cell's switch opens on the trip node and the source's charge cancels on SRC, the cell delay is CD·vopen/IC, and t0 is the time that the ramp needs to climb from the static trip point to vopen.
+
+The figures come from the cell_delay bench on the schematic. Its static trip point is taken from a second cell ramped by an ideal 20 nA, near the neuron's slope.
+
+| Corner | td (ns) | tramp (ns) | t0 (ns) | vopen (V) | static trip (V) |
+|---|---|---|---|---|---|
+| typical | 12.89 | 11.44 | 1.44 | 0.2575 | 0.2287 |
+| fast | 9.34 | 6.51 | 2.82 | 0.2113 | 0.1474 |
+
+The neuron trips at 0.2303 V (neuron bench, typical, IY = 78.125 nA), within 2 mV of the cell's static trip point, so the static trip voltages match. The overshoot of about 29 mV at typical and 64 mV at fast is not fixed. t0 misses the architecture's 0.4 ns at every corner run, and the slow corner gave no static trip point because the slow-ramp cell did not trip within 2.5 us (cell_delay, slow). Raising the load further costs power, and the trip node's charge at about 2 uA limits t0 to roughly 1 ns, so a preamplifier or a smaller trip-node swing is needed.
+
+The larger load also raises the neuron's supply current while its ramp crosses. The neuron bench at typical (IY = 78.125 nA) shows a crowbar of 6.1 uA, above the 5 uA of the architecture.
