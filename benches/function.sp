@@ -31,6 +31,7 @@ xfixture vsup vbench en_in start_in trim_in0 trim_in1 trim_in2 trim_in3 trim_in4
 .save v(vsup) v(start_in) v(ready) v(xfixture.xdut.nrst) v(xfixture.xdut.xcore.nrst_neuron) v(xfixture.xdut.t1) v(xfixture.xdut.t2) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 
 .control
+set xtrtol=7
 tran 1n 5u 0 2n
 let last = length(time) - 1
 let half = 0.5 * v(vsup)[last]

@@ -28,6 +28,7 @@ xfixture vsup vbench en_in start_in trim_in0 trim_in1 trim_in2 trim_in3 trim_in4
 .save i(vsup)
 
 .control
+set xtrtol=7
 tran 1n 2u 0 20n
 meas tran i_avg avg i(vsup) from=1u to=2u
 let i_standby_na = -i_avg * 1e9

@@ -56,6 +56,9 @@ class Conversion:
         full = (min(self.ix, 300e-9) / self.iref * 100 + 8) * CELL_DELAY * 1.6
         return full + 0.4e-6
 
+    def last_start(self):
+        return self.first_start() + (self.conversions - 1) * self.span()
+
     def stop_time(self):
         return self.first_start() + self.conversions * self.span()
 
@@ -138,11 +141,19 @@ def deck_text(conversion, header_text, netlist, root=ROOT):
         ".options method=gear reltol=1e-4",
         ".save v(start_in) v(ready) i(vsup) " + " ".join(f"v(code{k})" for k in range(8)),
         ".control",
-        f"tran 1n {conversion.stop_time():g} 0 2n",
+        "set xtrtol=7",
         f"let half = {vdd / 2:g}",
+        # Stop 10 ns after the last READY rather than idle to the stop time
+        f"stop when time > {conversion.last_start():g} when v(ready) > {vdd / 2:g}",
+        f"tran 1n {conversion.stop_time():g} 0 2n",
+        "let t_hit = time[length(time) - 1] + 10n",
+        "delete all",
+        "stop when time > $&t_hit",
+        "resume",
     ]
     # Bits are read 5 ns after READY, because an input above full scale sets
-    # CODE and READY in the same step.
+    # CODE and READY in the same step. Results are not named codeN, which are
+    # the output nets.
     for n in range(1, conversion.conversions + 1):
         lines += [
             f"meas tran t_start{n} when v(start_in)=half fall={n}",
@@ -152,9 +163,9 @@ def deck_text(conversion, header_text, netlist, root=ROOT):
         lines += [f"meas tran bit{n}_{k} find v(code{k}) at=$&t_read" for k in range(8)]
         weighted = " + ".join(f"{1 << k} * (bit{n}_{k} gt half)" for k in range(8))
         lines += [
-            f"let code{n} = {weighted}",
+            f"let result{n} = {weighted}",
             f"let t_conv{n} = (t_ready{n} - t_start{n}) * 1e6",
-            f'echo "code{n} = $&code{n}"',
+            f'echo "code{n} = $&result{n}"',
             f'echo "t_conv{n}_us = $&t_conv{n}"',
             f"meas tran charge{n} integ i(vsup) from=t_start{n} to=t_ready{n}",
         ]
