@@ -122,3 +122,21 @@ C {lab_pin.sym} 1320 320 0 0 {name=l47 lab=nrst_b}
 C {lab_pin.sym} 1280 350 0 0 {name=l48 lab=NRST}
 C {lab_pin.sym} 1320 380 0 0 {name=l49 lab=VSS}
 C {lab_pin.sym} 1320 350 0 0 {name=l50 lab=VSS}
+T {Trip node held high in reset} 1600 -80 0 0 0.3 0.3 {}
+T {With EN low the trip load on VBP is off, so a cleared cell's trip node would float into the TAP inverter. The pair holds it at VDD while NRST is low, except in the launch cell, whose fired ramp holds it low.} 1600 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 100 0 0 {name=Mpark_reset l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1620 70 0 0 {name=l51 lab=VDD}
+C {lab_pin.sym} 1580 100 0 0 {name=l52 lab=NRST}
+C {lab_pin.sym} 1620 130 0 0 {name=l53 lab=park_middle}
+C {lab_pin.sym} 1620 100 0 0 {name=l54 lab=VDD}
+T {minimum width, off while running} 1650 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 350 0 0 {name=Mpark_launch l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1620 320 0 0 {name=l55 lab=park_middle}
+C {lab_pin.sym} 1580 350 0 0 {name=l56 lab=LAUNCH}
+C {lab_pin.sym} 1620 380 0 0 {name=l57 lab=trip}
+C {lab_pin.sym} 1620 350 0 0 {name=l58 lab=VDD}
+T {blocks the pull-up in the launch cell} 1650 340 0 0 0.2 0.2 {}
