@@ -6,21 +6,17 @@
 # averaged over the conversions themselves, so idle time between them does
 # not dilute the figure.
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from nbm import runner
 
-MID_WORD = 31
 
 
 def body():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
-    conversion = runner.Conversion(255e-9, MID_WORD, vdd, temp, conversions=3)
+    folder, vdd, temp = runner.bench_point()
+    conversion = runner.Conversion(255e-9, runner.MID_WORD, vdd, temp, conversions=3)
     codes, _, current = runner.convert(conversion, folder / "power", "power")
     print("codes = " + " ".join(str(code) for code in codes))
     print(f"i_avg_ua = {current * 1e6:.4f}")

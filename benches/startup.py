@@ -17,9 +17,7 @@ WORDS = (31, 0)
 
 
 def body():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
+    folder, vdd, temp = runner.bench_point()
     ix = runner.spice_number(os.environ["SIGNOFF_IX"])
     deltas = []
     for word in WORDS:

@@ -6,7 +6,6 @@
 # with 1 ns edges is applied at eight phases of its period, and the supply is
 # set to both ends of its range at the corner's process and temperature.
 
-import os
 import sys
 from pathlib import Path
 
@@ -14,19 +13,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from nbm import runner
 
 IX       = 128e-9
-MID_WORD = 31
 RIPPLE   = 0.020
 PHASES   = 8
 ENDS     = (1.08, 1.32)
 
 
 def body():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
+    folder, vdd, temp = runner.bench_point()
 
     def code(name, **settings):
-        conversion = runner.Conversion(IX, MID_WORD, settings.pop("vdd", vdd), temp, **settings)
+        conversion = runner.Conversion(IX, runner.MID_WORD, settings.pop("vdd", vdd), temp, **settings)
         codes, _, _ = runner.convert(conversion, folder / name, name)
         print(f"code_{name} = {codes[0]}")
         return codes[0]

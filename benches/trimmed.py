@@ -6,7 +6,6 @@
 # on the corner's process. The trimmed word is then converted at 16, 64 and
 # 255 nA at the row's supply and temperature.
 
-import os
 import sys
 from pathlib import Path
 
@@ -19,9 +18,7 @@ CURRENTS  = (16, 64, 255)      # nA
 
 
 def body():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
+    folder, vdd, temp = runner.bench_point()
 
     # Trim
     def measure(current, word):

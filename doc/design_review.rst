@@ -147,5 +147,5 @@ The budgets rest on six numbers, which were measured as follows.
      - no figure at slow; 1.44 ns at typical and 2.82 ns at fast
      - cell_delay design bench at three corners
    * - CPU time of one whole-circuit full-scale conversion
-     - see the figure below
-     - conversion bench
+     - 239 s of one CPU at typical, against the 60 s of the budget; the function bench at 128 nA took 139 s
+     - the conversion runner at 255 nA and word 31 (2.72 us from START to READY) and ``signoff sim signoff/nunbiasmeter.toml function --corner typical``, both measured while other simulations shared the machine, after the fixes in doc/failures/whole-circuit-cpu.md

@@ -23,6 +23,7 @@ LEVELS = ["spice/nunbiasmeter.spice", "spice/nbm_core.spice", "spice/nbm_ring.sp
 COSIM  = "build/nbm_control_cosim.vvp"
 OSDI   = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
+MID_WORD   = 31          # trim word at the middle of the correctable range
 START_FALL = 0.5e-6      # s, START falls here, after the operating point
 RAMP       = 5e-6        # s, supply ramp of the start-up runs
 EN_RISE    = 6e-6        # s
@@ -218,6 +219,12 @@ def run_deck(text, folder, name, needed):
     if missing:
         raise SimulationError(f"{folder / name}.sp: no figure {', '.join(missing)} in the log")
     return figures
+
+
+def bench_point():
+    """Run folder, supply and temperature that sign-off gives a command bench."""
+    return (Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
+            float(os.environ["SIGNOFF_TEMP"]))
 
 
 def bench_main(body):

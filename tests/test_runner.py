@@ -90,3 +90,22 @@ def test_run_deck_fails_on_a_broken_deck(tmp_path):
     deck = "broken\nv1 a 0 1.2\nx1 a 0 no_such_subcircuit\n.control\nop\nlet x = 1\necho \"x = $&x\"\n.endc\n.end\n"
     with pytest.raises(runner.SimulationError):
         runner.run_deck(deck, tmp_path, "broken", ["x"])
+
+
+# ----------------------------------------------------------------------------
+# Bench environment
+# ----------------------------------------------------------------------------
+
+def test_bench_point_reads_the_sign_off_environment(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    monkeypatch.setenv("SIGNOFF_TEMP", "70")
+    assert runner.bench_point() == (tmp_path, 1.08, 70.0)
+
+
+def test_bench_without_its_environment_exits_non_zero(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit) as stop:
+        runner.bench_main(lambda: runner.bench_point())
+    assert stop.value.code == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().out
