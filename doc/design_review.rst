@@ -57,7 +57,7 @@ The findings are listed in their original order, the blocking ones first.
      - serious
      - g(w) = (71 + w)/102 with the nominal word 27 and the mid word 31.
      - tests/test_trim.py, dies at −27, 0, +20 and +37%; trim_dac rows; mismatch row with its mean.
-     - All four dies trim to within 1.0% of unit gain. trim_dac gives −30.39% and +31.37% about word 31 at typical.
+     - All four dies trim to within 1.0% of unit gain. trim_dac gives −30.39% and +31.37% about word 31 at typical. The mismatch bench (30 seeds at typical) puts the mean gain error at +3.0% and the 3-sigma band at −13.6% to +19.7%, inside ±25%.
    * - R6
      - The upper trim point reads 255 on a fast die.
      - serious
