@@ -13,7 +13,8 @@ corner)."""
 import os
 import re
 import subprocess
-from dataclasses import dataclass
+import sys
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,6 +25,7 @@ COSIM  = "build/nbm_control_cosim.vvp"
 OSDI   = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 MID_WORD   = 31          # trim word at the middle of the correctable range
+RETRY_STEPS = (1.5e-9, 1e-9)   # s, maximum steps tried after a too-small time step
 START_FALL = 0.5e-6      # s, START falls here, after the operating point
 RAMP       = 5e-6        # s, supply ramp of the start-up runs
 EN_RISE    = 6e-6        # s
@@ -49,6 +51,7 @@ class Conversion:
     ripple_phase: float = 0.0       # fraction of a period
     conversions: int = 1            # back to back
     startup: bool = False           # supply ramp and EN before the first START
+    max_step: float = 2e-9          # s, a sixth of the typical cell delay
 
     def first_start(self):
         return STARTUP_START if self.startup else START_FALL
@@ -146,7 +149,7 @@ def deck_text(conversion, header_text, netlist, root=ROOT):
         f"let half = {vdd / 2:g}",
         # Stop 10 ns after the last READY rather than idle to the stop time
         f"stop when time > {conversion.last_start():g} when v(ready) > {vdd / 2:g}",
-        f"tran 1n {conversion.stop_time():g} 0 2n",
+        f"tran 1n {conversion.stop_time():g} 0 {conversion.max_step:g}",
         "let t_hit = time[length(time) - 1] + 10n",
         "delete all",
         "stop when time > $&t_hit",
@@ -240,8 +243,24 @@ def convert(conversion, folder, name, header=None, netlist=None):
     """Codes, conversion times in us and the average supply current in A."""
     header = Path(header or os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = netlist or os.environ["SIGNOFF_NETLIST"]
-    needed = [f"code{n}" for n in range(1, conversion.conversions + 1)]
-    figures = run_deck(deck_text(conversion, header, netlist), folder, name, needed + ["i_avg"])
-    codes = [int(round(figures[key])) for key in needed]
+    code_names = [f"code{n}" for n in range(1, conversion.conversions + 1)]
+
+    # ngspice can stop on a too-small time step in the ring's handoff at the
+    # slow corner. The run is then repeated with a smaller maximum step, which
+    # only changes where the time points fall.
+    for retry_step in (None, *RETRY_STEPS):
+        if retry_step is not None:
+            print(f"runner: {name}: too small a time step, repeated with a "
+                  f"{retry_step * 1e9:g} ns maximum step", file=sys.stderr)
+            conversion = replace(conversion, max_step=retry_step)
+        try:
+            figures = run_deck(deck_text(conversion, header, netlist), folder, name,
+                               code_names + ["i_avg"])
+            break
+        except SimulationError:
+            log = (Path(folder) / f"{name}.log").read_text()
+            if "Timestep too small" not in log or retry_step == RETRY_STEPS[-1]:
+                raise
+    codes = [int(round(figures[key])) for key in code_names]
     times = [figures.get(f"t_conv{n}_us") for n in range(1, conversion.conversions + 1)]
     return codes, times, -figures["i_avg"]

@@ -109,3 +109,50 @@ def test_bench_without_its_environment_exits_non_zero(monkeypatch, capsys):
         runner.bench_main(lambda: runner.bench_point())
     assert stop.value.code == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Retry after a too-small time step
+# ----------------------------------------------------------------------------
+
+def fake_ngspice(monkeypatch, tmp_path, logs):
+    """run_deck that writes the next log and fails unless it holds figures."""
+    steps = []
+
+    def run_deck(text, folder, name, needed):
+        steps.append(float(text.split("\ntran 1n ")[1].split()[2]))
+        log = logs.pop(0)
+        (tmp_path / f"{name}.log").write_text(log)
+        figures = runner.parse_figures(log)
+        if any(key not in figures for key in needed):
+            raise runner.SimulationError("no figure")
+        return figures
+
+    monkeypatch.setattr(runner, "run_deck", run_deck)
+    (tmp_path / "header.spice").write_text(HEADER)
+    return steps
+
+
+def test_too_small_a_step_is_repeated_with_a_smaller_one(monkeypatch, tmp_path):
+    logs = ["doAnalyses: TRAN:  Timestep too small", "code1 = 135\ni_avg = -1e-05\n"]
+    steps = fake_ngspice(monkeypatch, tmp_path, logs)
+    codes, _, current = runner.convert(runner.Conversion(128e-9, 18, 1.2, 27), tmp_path, "run",
+                                       header=tmp_path / "header.spice", netlist="cells.spice")
+    assert codes == [135] and current == pytest.approx(1e-5)
+    assert steps == [2e-9, 1.5e-9]
+
+
+def test_other_failures_are_not_repeated(monkeypatch, tmp_path):
+    steps = fake_ngspice(monkeypatch, tmp_path, ["Error: unknown subckt"])
+    with pytest.raises(runner.SimulationError):
+        runner.convert(runner.Conversion(128e-9, 18, 1.2, 27), tmp_path, "run",
+                       header=tmp_path / "header.spice", netlist="cells.spice")
+    assert steps == [2e-9]
+
+
+def test_repeated_too_small_steps_fail_in_the_end(monkeypatch, tmp_path):
+    steps = fake_ngspice(monkeypatch, tmp_path, ["Timestep too small"] * 3)
+    with pytest.raises(runner.SimulationError):
+        runner.convert(runner.Conversion(128e-9, 18, 1.2, 27), tmp_path, "run",
+                       header=tmp_path / "header.spice", netlist="cells.spice")
+    assert steps == [2e-9, 1.5e-9, 1e-9]
