@@ -21,18 +21,18 @@ ROOT = Path(__file__).resolve().parents[1]
 
 LEVELS = ["spice/nunbiasmeter.spice", "spice/nbm_core.spice", "spice/nbm_ring.spice",
           "benches/nbm_fixture.spice"]
-COSIM  = "build/nbm_control_cosim.vvp"
 OSDI   = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
-MID_WORD   = 31          # trim word at the middle of the correctable range
-RETRY_STEPS = (1.5e-9, 1e-9)   # s, maximum steps tried after a too-small time step
-START_FALL = 0.5e-6      # s, START falls here, after the operating point
-RAMP       = 5e-6        # s, supply ramp of the start-up runs
-EN_RISE    = 6e-6        # s
-SETTLE     = 20e-6       # s, EN to the first START, the loop's settling at 16 nA
+MID_WORD      = 31              # trim word at the middle of the correctable range
+START_FALL    = 0.5e-6          # s, START falls here, after the operating point
+RAMP          = 5e-6            # s, supply ramp of the start-up runs
+EN_RISE       = 6e-6            # s
+SETTLE        = 20e-6           # s, EN to the first START, the loop's settling at 16 nA
 STARTUP_START = EN_RISE + SETTLE
-CELL_DELAY = 22e-9       # s, nominal, sets the stop time
-FIGURE     = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+CELL_DELAY    = 30e-9           # s, above the slowest corner's, sets the stop time
+SPAN_MARGIN   = 1.5e-6          # s, release and READY overheads, long at slow and 16 nA
+RETRY_STEPS   = (1.5e-9, 1e-9)  # s, maximum steps tried after a too-small time step
+FIGURE        = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
 class SimulationError(RuntimeError):
@@ -58,7 +58,7 @@ class Conversion:
 
     def span(self):
         full = (min(self.ix, 300e-9) / self.iref * 100 + 8) * CELL_DELAY * 1.6
-        return full + 0.4e-6
+        return full + SPAN_MARGIN
 
     def last_start(self):
         return self.first_start() + (self.conversions - 1) * self.span()
