@@ -69,7 +69,7 @@ The findings are listed in their original order, the blocking ones first.
      - serious
      - READY rises on the second rising tap edge after FIRE, counted by a flop pair on the even taps and one on the odd taps.
      - logic bench, FIRE 0.1, 0.5 and 1 ns before and after every tap edge for codes 0 to 256.
-     - 1547 cases, 0 failures, and READY came on the second edge in each. The flow's slack check of the FIRE-to-CODE path is not built yet.
+     - 1547 cases, 0 failures, and READY came on the second edge in each. The flow's slack check of the FIRE-to-CODE path is not built yet. On transistors at slow, READY came 1.7 us after FIRE because the taps overlap there (doc/failures/slow-ready-delay.md).
    * - R8
      - FIRE after the sixteenth rise of tap 0 wraps a 4-bit counter to code 0.
      - serious

@@ -54,11 +54,14 @@ def spec_rows(config):
     return rows
 
 
-def source_of(status):
+def source_of(row, status):
+    """Where a figure comes from: RTL for the control's benches, else the netlist."""
+    if row.get("figure", "").startswith("logic."):
+        return "RTL"
     for source in ("extracted layout", "schematic", "model"):
         if source in status:
             return source
-    return "transistors" if status else ""
+    return ""
 
 
 def markdown(rows, table, run):
@@ -66,9 +69,9 @@ def markdown(rows, table, run):
     lines = [
         BEGIN,
         "",
-        f"The table below was generated from the run `{run}`. Each figure is the worst over the",
-        "corners and points that the row names, from the schematic on transistors unless the",
-        "Source column says otherwise.",
+        f"The table below was generated from the run `{run}`. Each figure is the worst",
+        "over the corners and points that the row names. The Source column says whether it",
+        "comes from the schematic on transistors, the RTL or the model.",
         "",
         "| Row | Limit | Worst | Unit | Where | Source | Status |",
         "|---|---|---|---|---|---|---|",
@@ -80,7 +83,7 @@ def markdown(rows, table, run):
             continue
         lines.append("| {} | {} | {} | {} | {} | {} | {} |".format(
             row["name"], found["Limit"], found["Worst"], found["Unit"], found["Where"],
-            source_of(found["Status"]), found["Status"]))
+            source_of(row, found["Status"]), found["Status"]))
     lines += ["", END]
     return "\n".join(lines)
 

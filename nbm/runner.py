@@ -32,6 +32,7 @@ STARTUP_START = EN_RISE + SETTLE
 CELL_DELAY    = 30e-9           # s, above the slowest corner's, sets the stop time
 SPAN_MARGIN   = 1.5e-6          # s, release and READY overheads, long at slow and 16 nA
 RETRY_STEPS   = (1.5e-9, 1e-9)  # s, maximum steps tried after a too-small time step
+OFFSET_PROBES = ("v(xfixture.xdut.xcore.nrst_neuron)", "v(xfixture.xdut.t1)", "v(xfixture.xdut.t2)")
 FIGURE        = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -52,6 +53,7 @@ class Conversion:
     conversions: int = 1            # back to back
     startup: bool = False           # supply ramp and EN before the first START
     max_step: float = 2e-9          # s, a sixth of the typical cell delay
+    release_offset: bool = False    # also measure the neuron's release offset
 
     def first_start(self):
         return STARTUP_START if self.startup else START_FALL
@@ -143,7 +145,8 @@ def deck_text(conversion, header_text, netlist, root=ROOT):
         "+ vdd code0 code1 code2 code3 code4 code5 code6 code7 ready nbm_fixture"
         f" ix={conversion.ix:g} iref={conversion.iref:g}",
         ".options method=gear reltol=1e-4",
-        ".save v(start_in) v(ready) i(vsup) " + " ".join(f"v(code{k})" for k in range(8)),
+        ".save v(start_in) v(ready) i(vsup) " + " ".join(f"v(code{k})" for k in range(8))
+        + (" " + " ".join(OFFSET_PROBES) if conversion.release_offset else ""),
         ".control",
         "set xtrtol=7",
         f"let half = {vdd / 2:g}",
@@ -179,6 +182,19 @@ def deck_text(conversion, header_text, netlist, root=ROOT):
     lines += [
         f"let i_avg = ({charge}) / ({busy})",
         'echo "i_avg = $&i_avg"',
+    ]
+    # The count is floor(TN/tD + 1 + (t_neuron - t_first)/tD), so the offset
+    # 1 + (t_neuron - t_first)/tD centres the quantization at 0.5.
+    if conversion.release_offset:
+        neuron, first, second = OFFSET_PROBES
+        lines += [
+            f"meas tran t_neuron when {neuron}=half rise=1",
+            f"meas tran t_first when {first}=half rise=1",
+            f"meas tran t_second when {second}=half rise=1",
+            "let offset = 1 + (t_neuron - t_first) / (t_second - t_first)",
+            'echo "release_offset_lsb = $&offset"',
+        ]
+    lines += [
         ".endc",
         ".end",
     ]
@@ -241,9 +257,18 @@ def bench_main(body):
 
 def convert(conversion, folder, name, header=None, netlist=None):
     """Codes, conversion times in us and the average supply current in A."""
+    figures = run_conversion(conversion, folder, name, header, netlist)
+    codes = [int(round(figures[f"code{n}"])) for n in range(1, conversion.conversions + 1)]
+    times = [figures.get(f"t_conv{n}_us") for n in range(1, conversion.conversions + 1)]
+    return codes, times, -figures["i_avg"]
+
+
+def run_conversion(conversion, folder, name, header=None, netlist=None):
+    """Every figure that a conversion deck prints."""
     header = Path(header or os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = netlist or os.environ["SIGNOFF_NETLIST"]
     code_names = [f"code{n}" for n in range(1, conversion.conversions + 1)]
+    needed = code_names + ["i_avg"] + (["release_offset_lsb"] if conversion.release_offset else [])
 
     # ngspice can stop on a too-small time step in the ring's handoff at the
     # slow corner. The run is then repeated with a smaller maximum step, which
@@ -254,13 +279,10 @@ def convert(conversion, folder, name, header=None, netlist=None):
                   f"{retry_step * 1e9:g} ns maximum step", file=sys.stderr)
             conversion = replace(conversion, max_step=retry_step)
         try:
-            figures = run_deck(deck_text(conversion, header, netlist), folder, name,
-                               code_names + ["i_avg"])
+            figures = run_deck(deck_text(conversion, header, netlist), folder, name, needed)
             break
         except SimulationError:
             log = (Path(folder) / f"{name}.log").read_text()
             if "Timestep too small" not in log or retry_step == RETRY_STEPS[-1]:
                 raise
-    codes = [int(round(figures[key])) for key in code_names]
-    times = [figures.get(f"t_conv{n}_us") for n in range(1, conversion.conversions + 1)]
-    return codes, times, -figures["i_avg"]
+    return figures

@@ -1,0 +1,13 @@
+# Control: READY comes 1.7 us after FIRE at slow
+
+## 1 Case
+
+At the slow corner the function bench (128 nA, mid word, schematic) saw FIRE at 3.45 us while the taps kept switching, yet READY had not risen by 5 us, the bench's stop time then. The supply bench's clean run at slow, which runs longer, found READY at 5.17 us, 1.7 us after FIRE, where two cell delays of about 18 ns were expected.
+
+## 2 Cause
+
+READY counts rising edges of the OR of the even taps and of the OR of the odd taps. At slow, the taps' last crossings come in pairs about 9 ns apart against a cell delay of about 17 ns, so a tap does not fall before the next has risen for long enough, and the even and odd ORs stay high together for long stretches without an edge. The cell's TAP falls only after NEXT has cleared its ramp and the trip node has been pulled back up by the load, which is weak at slow.
+
+## 3 Fix
+
+Not fixed yet. The function bench now runs to READY or to 9 us and stops 20 ns after READY, so the slow corner gives its code. The cell's clear path must make TAP fall within a fraction of a cell delay at slow, as the architecture's one or two adjacent high taps assume, before the conversion time at slow and 16 nA stops carrying this delay.
