@@ -10,4 +10,4 @@ READY counts rising edges of the OR of the even taps and of the OR of the odd ta
 
 ## 3 Fix
 
-Not fixed yet. The function bench now runs to READY or to 9 us and stops 20 ns after READY, so the slow corner gives its code. The cell's clear path must make TAP fall within a fraction of a cell delay at slow, as the architecture's one or two adjacent high taps assume, before the conversion time at slow and 16 nA stops carrying this delay.
+Not fixed yet. The whole-circuit runs now last until READY, up to a stop time set for the slowest corner, and end 10 ns after it, so the slow corner gives its code. The cell's clear path must make TAP fall within a fraction of a cell delay at slow, as the architecture's one or two adjacent high taps assume, before the conversion time at slow and 16 nA stops carrying this delay.
