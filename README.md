@@ -20,9 +20,10 @@ TRIM[5:0] ──────► ┘                         ▲ NRST      START,
 | nbm_bias | xschem | trim array, g(w) = (71 + w)/102, cell bias lines VBP and VBPC |
 | nbm_neuron | xschem | integrate-and-fire neuron on CN with its trip stage and discharge mirror |
 | nbm_delay | xschem | half-size replica cell that releases the neuron half a cell delay after the ring |
+| nbm_source | xschem | cascoded cell current source, shared by the ring and, as a second copy, by nbm_delay |
 | nbm_cell | xschem | spiking delay cell with handshake reset |
 | nbm_tapbuf | xschem | tap buffer |
-| nbm_ring | SPICE | 16 cells and 16 tap buffers with estimated wire loads |
+| nbm_ring | SPICE | 16 cells, their shared source and 16 tap buffers, with estimated wire loads |
 | nbm_core | SPICE | analog top |
 | nbm_control | SystemVerilog | start and abort, loop counters, capture, encoder, saturation, READY |
 | nunbiasmeter | SPICE | nbm_core with nbm_control through d_cosim |
