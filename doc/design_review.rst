@@ -45,13 +45,13 @@ The findings are listed in their original order, the blocking ones first.
      - blocking
      - The cell's trip stage runs at about 2 uA, gated to the charging cell, and the cell releases its source on its trip node.
      - cell_delay design bench (doc/records/cell_delay_corners.txt and cell_delay_supply.txt); supply and trimmed rows.
-     - t0 is 1.44 ns at typical and 2.82 ns at fast against 0.4 ns, and the cell delay moves from 12.97 to 11.06 ns between 0 and 70 C at 1.08 V. The slow corner gave no figure, because the bench's slow-ramp cell did not trip. Open.
+     - t0 is 1.64 ns at typical and 3.07 ns at fast against 0.4 ns, and the cell delay moves from 13.18 to 11.31 ns between 0 and 70 C at 1.08 V. The slow corner gave no figure, because the bench's slow-ramp cell did not trip. Open.
    * - R4
      - A trip point at half the supply moves with the ripple by more than 1 LSB.
      - blocking
      - The trip stage is an NMOS against a PMOS load on VBP, so its trip voltage follows the NMOS threshold. The supply bench runs eight ripple phases.
      - neuron and cell_delay design benches; ripple_shift row.
-     - The trip voltage moves −0.011 mV/mV in the neuron and −0.007 mV/mV in the cell at typical, against 0.2. The ripple row's figure is in the README.
+     - The trip voltage moves −0.011 mV/mV in the neuron and −0.006 mV/mV in the cell at typical, against 0.2. The ripple row's figure is in the README.
    * - R5
      - A trim of (72 + w)/103 cannot correct a die 25% slow.
      - serious
@@ -141,10 +141,10 @@ The budgets rest on six numbers, which were measured as follows.
      - 2.2 mV·um for the lv PMOS, read from the kit's mismatch library; the loop's 3-sigma ratio spread is 5.5% in 30 seeds
      - tl_gain part deck, ``signoff sim`` with 30 samples at typical
    * - trip stage voltage and supply sensitivity
-     - 0.230 V and −0.011 mV/mV in the neuron at 78 nA, 0.229 V static and −0.007 mV/mV in the cell, at typical
+     - 0.230 V and −0.011 mV/mV in the neuron at 78 nA, 0.229 V static and −0.006 mV/mV in the cell, at typical
      - neuron and cell_delay design benches (doc/records)
    * - t0 at slow
-     - no figure at slow; 1.44 ns at typical and 2.82 ns at fast
+     - no figure at slow; 1.64 ns at typical and 3.07 ns at fast
      - cell_delay design bench at three corners
    * - CPU time of one whole-circuit full-scale conversion
      - 239 s of one CPU at typical, against the 60 s of the budget; the function bench at 128 nA took 139 s

@@ -14,3 +14,5 @@ The figures come from the cell_delay bench on the schematic. Its static trip poi
 The neuron trips at 0.2303 V (neuron bench, typical, IY = 78.125 nA), within 2 mV of the cell's static trip point, so the static trip voltages match. The overshoot of about 29 mV at typical and 64 mV at fast is not fixed. t0 misses the architecture's 0.4 ns at every corner run, and the slow corner gave no static trip point because the slow-ramp cell did not trip within 2.5 us (cell_delay, slow). Raising the load further costs power, and the trip node's charge at about 2 uA limits t0 to roughly 1 ns, so a preamplifier or a smaller trip-node swing is needed.
 
 The larger load also raises the neuron's supply current while its ramp crosses. The neuron bench at typical (IY = 78.125 nA) shows a crowbar of 6.1 uA, above the 5 uA of the architecture.
+
+After two devices were added that hold a cleared cell's trip node high in reset (doc/failures/cell-standby-crowbar.md), the same bench printed t0 = 1.64 ns at typical and 3.07 ns at fast (doc/records/cell_delay_corners.txt).
