@@ -148,4 +148,4 @@ The budgets rest on six numbers, which were measured as follows.
      - cell_delay design bench at three corners
    * - CPU time of one whole-circuit full-scale conversion
      - 239 s of one CPU at typical, against the 60 s of the budget; the function bench at 128 nA took 139 s
-     - the conversion runner at 255 nA and word 31 (2.72 us from START to READY) and ``signoff sim signoff/nunbiasmeter.toml function --corner typical``, both measured while other simulations shared the machine, after the fixes in doc/failures/whole-circuit-cpu.md
+     - the conversion runner at 255 nA and word 31 (2.72 us from START to READY) and ``signoff sim signoff/nunbiasmeter.toml function --corner typical``, both measured while other simulations shared the machine, after the fixes in doc/failures/whole-circuit-cpu.md; a whole run of .ci/run then took 55.6 minutes on 8 cores (365 CPU-minutes), against the 30 minutes the architecture planned
