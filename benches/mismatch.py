@@ -15,7 +15,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from nbm import runner
 
-ROOT  = Path(__file__).resolve().parents[1]
 IDEAL = 128.0
 PARTS = {
     "loop":   ("benches/parts/tl_gain.sp",   "tl_ratio"),
@@ -26,7 +25,7 @@ PARTS = {
 
 def part_deck(path, header, netlist):
     """A part deck with the run's header and cells in place of its title."""
-    body = (ROOT / path).read_text().splitlines()[1:]
+    body = (runner.ROOT / path).read_text().splitlines()[1:]
     return "\n".join([f"* {path}", header, f".include {netlist}", *body]) + "\n"
 
 
