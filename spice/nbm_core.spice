@@ -13,20 +13,20 @@
 * Bias
 * ----------------------------------------------------------------------------
 xloop   VDD VSS EN IX IREF IY IYD IREFC nbm_tl
-xbias   VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IREFC VBP VBPC nbm_bias
+xbias   VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IREFC VBP VBPC VBT nbm_bias
 
 * ----------------------------------------------------------------------------
 * Neuron and its release
 * ----------------------------------------------------------------------------
-xdelay_source VDD VSS VBP VBPC NRST DELAY_SRC nbm_source
-*       VDD VSS VBP SRC       NRST LAUNCH PREV NEXT TAP
-xdelay  VDD VSS VBP DELAY_SRC NRST VSS    VDD  VSS  NRST_NEURON nbm_delay
-xneuron VDD VSS VBP VBPC NRST_NEURON IY IYD FIRE nbm_neuron
+xdelay_source VDD VSS VBP VBPC NRST DELAY_SRC DELAY_NRST_B nbm_source
+*       VDD VSS VBT SRC       NRST NRST_B       LAUNCH ARM PREV NEXT TAP
+xdelay  VDD VSS VBT DELAY_SRC NRST DELAY_NRST_B VSS    VDD VDD  VSS  NRST_NEURON nbm_delay
+xneuron VDD VSS VBT NRST_NEURON IY IYD FIRE nbm_neuron
 
 * ----------------------------------------------------------------------------
 * Ring
 * ----------------------------------------------------------------------------
-xring   VDD VSS VBP VBPC NRST T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
+xring   VDD VSS VBP VBPC VBT NRST T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 +       nbm_ring
 
 .ends

@@ -5,13 +5,36 @@
 * The control is the compiled RTL in Icarus. Bridges stand for the logic's
 * input and output stages, with their delays and edges set here because the
 * XSPICE defaults are 1 ns. NRST fans out to seventeen cells, so it leaves the
-* logic through a kit buffer.
+* logic through a kit buffer. The bridges have no input capacitance, so each
+* tap and FIRE also drives one kit inverter that stands for the logic's input
+* pin.
 
 .subckt nunbiasmeter VDD VSS EN START IX IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 READY
 
 xcore VDD VSS EN IX IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 NRST FIRE
 +     T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 nbm_core
+
+* ----------------------------------------------------------------------------
+* Logic input pins
+* ----------------------------------------------------------------------------
+xpin_t0  PIN_T0  T0  VDD VSS sg13g2_inv_1
+xpin_t1  PIN_T1  T1  VDD VSS sg13g2_inv_1
+xpin_t2  PIN_T2  T2  VDD VSS sg13g2_inv_1
+xpin_t3  PIN_T3  T3  VDD VSS sg13g2_inv_1
+xpin_t4  PIN_T4  T4  VDD VSS sg13g2_inv_1
+xpin_t5  PIN_T5  T5  VDD VSS sg13g2_inv_1
+xpin_t6  PIN_T6  T6  VDD VSS sg13g2_inv_1
+xpin_t7  PIN_T7  T7  VDD VSS sg13g2_inv_1
+xpin_t8  PIN_T8  T8  VDD VSS sg13g2_inv_1
+xpin_t9  PIN_T9  T9  VDD VSS sg13g2_inv_1
+xpin_t10 PIN_T10 T10 VDD VSS sg13g2_inv_1
+xpin_t11 PIN_T11 T11 VDD VSS sg13g2_inv_1
+xpin_t12 PIN_T12 T12 VDD VSS sg13g2_inv_1
+xpin_t13 PIN_T13 T13 VDD VSS sg13g2_inv_1
+xpin_t14 PIN_T14 T14 VDD VSS sg13g2_inv_1
+xpin_t15 PIN_T15 T15 VDD VSS sg13g2_inv_1
+xpin_fire PIN_FIRE FIRE VDD VSS sg13g2_inv_1
 
 * ----------------------------------------------------------------------------
 * Control

@@ -20,6 +20,7 @@ C {ipin.sym} -1000 -1180 0 0 {name=p9 lab=TRIM5}
 C {iopin.sym} -1000 -1140 0 0 {name=p10 lab=IREFC}
 C {opin.sym} -1000 -1100 0 0 {name=p11 lab=VBP}
 C {opin.sym} -1000 -1060 0 0 {name=p12 lab=VBPC}
+C {opin.sym} -1000 -1020 0 0 {name=p13 lab=VBT}
 T {----------------------------------------------------------
 Enable inverter
 ----------------------------------------------------------} -700 -1600 0 0 0.3 0.3 {}
@@ -397,3 +398,50 @@ C {lab_pin.sym} 3480 -600 0 0 {name=l174 sig_type=std_logic lab=UNIT_GATE}
 C {lab_pin.sym} 3520 -570 0 0 {name=l175 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3520 -600 0 0 {name=l176 sig_type=std_logic lab=VSS}
 T {51 units, IREF/2} 3540 -560 0 0 0.2 0.2 {}
+T {----------------------------------------------------------
+Trip load bias
+----------------------------------------------------------
+VBT biases the trip loads of the cells, the release replica and the neuron,
+so VBP and VBPC carry no switching load. The branch is not trimmed. Its
+sink fingers are those of the follower sink, so the trip current rises
+by about a quarter from 0 to 70 C.} 3880 -1800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -1400 0 0 {name=Mtrip_diode l=6u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+C {lab_pin.sym} 3920 -1430 0 0 {name=l181 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3880 -1400 0 0 {name=l182 sig_type=std_logic lab=VBT}
+C {lab_pin.sym} 3920 -1370 0 0 {name=l183 sig_type=std_logic lab=VBT}
+C {lab_pin.sym} 3920 -1400 0 0 {name=l184 sig_type=std_logic lab=VDD}
+T {a cell's trip load carries about 33 times its current} 3940 -1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -1200 0 0 {name=Mtrip_switch l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 3920 -1230 0 0 {name=l185 sig_type=std_logic lab=VBT}
+C {lab_pin.sym} 3880 -1200 0 0 {name=l186 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 3920 -1170 0 0 {name=l187 sig_type=std_logic lab=TRIP_BRANCH}
+C {lab_pin.sym} 3920 -1200 0 0 {name=l188 sig_type=std_logic lab=VSS}
+T {L 10u: leakage with EN low} 3940 -1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -1000 0 0 {name=Mtrip_top l=5u w=4.35u ng=29 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.849p ad=0.849p ps=15.82u pd=15.82u}
+C {lab_pin.sym} 3920 -1030 0 0 {name=l189 sig_type=std_logic lab=TRIP_BRANCH}
+C {lab_pin.sym} 3880 -1000 0 0 {name=l190 sig_type=std_logic lab=IREFC}
+C {lab_pin.sym} 3920 -970 0 0 {name=l191 sig_type=std_logic lab=TRIP_MID}
+C {lab_pin.sym} 3920 -1000 0 0 {name=l192 sig_type=std_logic lab=VSS}
+T {cascode at IREFC, as on the units} 3940 -1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -800 0 0 {name=Mtrip_bottom l=5u w=5.8u ng=29 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.132p ad=1.132p ps=17.32u pd=17.32u}
+C {lab_pin.sym} 3920 -830 0 0 {name=l193 sig_type=std_logic lab=TRIP_MID}
+C {lab_pin.sym} 3880 -800 0 0 {name=l194 sig_type=std_logic lab=UNIT_GATE}
+C {lab_pin.sym} 3920 -770 0 0 {name=l195 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3920 -800 0 0 {name=l196 sig_type=std_logic lab=VSS}
+T {29 fingers of the follower sink, about 100 nA at typical} 3940 -860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -1400 0 0 {name=Mpull_vbt l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 4220 -1430 0 0 {name=l197 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4180 -1400 0 0 {name=l198 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 4220 -1370 0 0 {name=l199 sig_type=std_logic lab=VBT}
+C {lab_pin.sym} 4220 -1400 0 0 {name=l200 sig_type=std_logic lab=VDD}
+T {pulls VBT to VDD with EN low} 4240 -1460 0 0 0.2 0.2 {}

@@ -1,26 +1,14 @@
-* ring: loop period and per-cell delays of nbm_ring
+* ring: cell delay over sixteen loops, first and last loop, first cell
 *==============================================================================
 * ring.sp
-* Ring loop period and per-cell delays
+* Ring delay over a full-scale run of sixteen loops
 *==============================================================================
 
 .include $ROOT/spice/nbm_ring.spice
 
-.param vcas = 0.2
-
 *------------------------------------------------------------------------------
-* Bench bias replica and driver
+* Digital driver, two kit inverters
 *------------------------------------------------------------------------------
-* VBP is a diode-connected unit carrying an ideal 98 nA. VBPC sits a fixed
-* step below VBP. Both lines carry 2 pF to VDD, the decoupling of the trunks.
-
-.subckt bench_bias VDD VBP VBPC
-XMdiode  VBP VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Ibias    VBP 0   98n
-Bcascode VBPC 0  V = V(VBP) - vcas
-Cbp      VBP VDD 2p
-Cbpc     VBPC VDD 2p
-.ends
 
 .subckt bench_driver VDD IN OUT
 XMp1 mid IN  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -30,17 +18,21 @@ XMn2 OUT mid 0   0   sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps
 .ends
 
 *------------------------------------------------------------------------------
-* Supplies, stimulus and ring
+* Supplies, bias, stimulus and ring
 *------------------------------------------------------------------------------
-* Each tap output carries one logic input (3 fF) and an estimated 20 fF wire.
+* The bias lines come from nbm_bias at the nominal word 27, fed by an ideal
+* 100 nA in place of the loop's IREF copy, so the ring loads the same lines
+* as in the macro. Each tap output carries one logic input (3 fF) and an
+* estimated 20 fF wire.
 
 Vsupply  supply   0        {vdd}
 Rsupply  supply   vdd_ring 1
-Xbias    vdd_ring vbp vbpc bench_bias
+Iref     vdd_ring irefc    100n
+Xbias    vdd_ring 0 vdd_ring vdd_ring vdd_ring 0 vdd_ring vdd_ring 0 irefc vbp vbpc vbt nbm_bias
 Vnrst    nrst_in  0 PWL(0 0 50n 0 50.1n {vdd})
 Xdnrst   vdd_ring nrst_in nrst bench_driver
 
-Xring    vdd_ring 0 vbp vbpc nrst t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 nbm_ring
+Xring    vdd_ring 0 vbp vbpc vbt nrst t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 nbm_ring
 Ctap0  t0  0 23f
 Ctap1  t1  0 23f
 Ctap2  t2  0 23f
@@ -58,70 +50,73 @@ Ctap13 t13 0 23f
 Ctap14 t14 0 23f
 Ctap15 t15 0 23f
 
-.options method=gear reltol=1e-4
+* A charge tolerance of 0.1 fC, against the default 10 fC, keeps the time step
+* small through a cell's decision. With the default, ngspice takes 1 ns steps
+* into the regeneration and stops on a too-small time step.
+
+.options method=gear reltol=1e-4 chgtol=1e-16
 
 *------------------------------------------------------------------------------
 * Measurements
 *------------------------------------------------------------------------------
-* Cell k's delay is the rise of tap k less the rise of tap k-1. The second
-* loop is printed per cell, and the spread covers both loops except cell 1's
-* first delay, which starts at the release and is printed as first_ns.
+* A loop runs from one rise of tap 0 to the next, and the first loop from the
+* release, so each loop's cell delay is its time over 16. The first cell's
+* delay runs from the release to the first rise of tap 1, and the spread is
+* that of the sixteen cell delays of the second loop.
 
 .control
 save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(nrst) v(supply)
-tran 100p 680n 0 1n
+tran 100p 6.3u 0 1n
 meas tran supply_v avg v(supply) from=10n to=20n
 let half = supply_v / 2
 meas tran t_release when v(nrst)=$&half rise=1
-let k = 0
-while k < 16
-  meas tran r1_$&k when v(t$&k)=$&half rise=1 td=55n
-  meas tran r2_$&k when v(t$&k)=$&half rise=2 td=55n
+meas tran t_first   when v(t1)=$&half rise=1
+let k = 1
+while k < 17
+  meas tran loop_$&k when v(t0)=$&half rise=$&k td=55n
   let k = k + 1
 end
-let period_ns = (r2_0 - r1_0) * 1e9
-let first_ns  = (r1_1 - t_release) * 1e9
-echo "period_ns = $&period_ns"
-echo "first_ns = $&first_ns"
+let first_loop_ns = (loop_1 - t_release) / 16 * 1e9
+let last_loop_ns  = (loop_16 - loop_15) / 16 * 1e9
+let loop_change_pc = (last_loop_ns - first_loop_ns) / first_loop_ns * 100
+let second_loop_ns = (loop_2 - loop_1) / 16 * 1e9
+let first_cell_ns = (t_first - t_release) * 1e9
+let first_cell_td = first_cell_ns / second_loop_ns
 let dmax = 0
 let dmin = 1
-let k = 0
+let k = 1
 while k < 16
-  let j = (k + 15) % 16
-  if k = 0
-    let d = r2_0 - r2_15
+  let j = k - 1
+  if k = 1
+    meas tran r_a when v(t0)=$&half rise=1 td=55n
   else
-    if k = 1
-      let d = r2_1 - r1_0
-    else
-      let d = r2_$&k - r2_$&j
-    end
+    meas tran r_a when v(t$&j)=$&half rise=2
   end
-  let d_ns = d * 1e9
-  echo "d$&k = $&d_ns"
+  meas tran r_b when v(t$&k)=$&half rise=2
+  let d = r_b - r_a
   if d > dmax
     let dmax = d
   end
   if d < dmin
     let dmin = d
   end
-  if k > 1
-    let e = r1_$&k - r1_$&j
-  else
-    let e = r1_0 - r1_15
-  end
-  if k = 1
-    let e = d
-  end
-  if e > dmax
-    let dmax = e
-  end
-  if e < dmin
-    let dmin = e
-  end
   let k = k + 1
 end
+meas tran r_a when v(t15)=$&half rise=2
+let d = loop_2 - r_a
+if d > dmax
+  let dmax = d
+end
+if d < dmin
+  let dmin = d
+end
 let spread_ns = (dmax - dmin) * 1e9
+echo "first_loop_ns = $&first_loop_ns"
+echo "last_loop_ns = $&last_loop_ns"
+echo "loop_change_pc = $&loop_change_pc"
+echo "second_loop_ns = $&second_loop_ns"
+echo "first_cell_ns = $&first_cell_ns"
+echo "first_cell_td = $&first_cell_td"
 echo "spread_ns = $&spread_ns"
 rusage all
 quit

@@ -25,19 +25,15 @@ xinv2p   en      en_mid   vdd     vdd     sg13_lv_pmos w=0.5u l=0.13u ng=1
 xinv2n   en      en_mid   0       0       sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
-* Pin sinks
+* Exact pin sinks
 * ----------------------------------------------------------------------------
+* Each sink takes its exact current once its pin is above about 50 mV, and
+* the tanh lets a pin rest near ground while the macro is off.
 
-vlogic   vlogic  0        {vdd}
-iref_in  vlogic  ref_diode {iref}
-xrefd    ref_diode ref_diode 0 0  sg13_lv_nmos w=1u l=20u ng=1
-xrefo    iref_pin  ref_diode 0 0  sg13_lv_nmos w=1u l=20u ng=1
-cref     iref_pin  0        1p
-
-ix_in    vlogic  x_diode  {ix}
-xxd      x_diode x_diode 0 0      sg13_lv_nmos w=1u l=20u ng=1
-xxo      ix_pin  x_diode 0 0      sg13_lv_nmos w=1u l=20u ng=1
-cx       ix_pin  0        1p
+bxsink   ix_pin   0        i = {ix}   * tanh(v(ix_pin)   / 10m)
+cx       ix_pin   0        1p
+brsink   iref_pin 0        i = {iref} * tanh(v(iref_pin) / 10m)
+cref     iref_pin 0        1p
 
 * ----------------------------------------------------------------------------
 * Loop and trim array at word 27
@@ -49,7 +45,7 @@ vmyd     iyd      yd_load 0
 xydiode  yd_load  yd_load 0 0     sg13_lv_nmos w=2u l=2u ng=1
 
 xloop    vdd 0 en ix_pin iref_pin iy iyd irefc  nbm_tl
-xbias    vdd 0 en vdd vdd 0 vdd vdd 0 irefc vbp vbpc  nbm_bias
+xbias    vdd 0 en vdd vdd 0 vdd vdd 0 irefc vbp vbpc vbt nbm_bias
 
 * ----------------------------------------------------------------------------
 * One ten-unit cell source into 0.5 V

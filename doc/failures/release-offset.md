@@ -11,3 +11,7 @@ The ring's first cell after the release must also charge the shared source line 
 ## 3 Fix
 
 Not fixed yet. The row release_offset stands in signoff/pending with this figure. Holding SRC during reset at the level it has during a handoff, instead of at ground, would make the first cell as long as the others and let the half-size replica give +0.5 LSB.
+
+## 4 Measured at FIRE
+
+The offset is now read at FIRE from the continuous count, the elapsed tap edges plus the fraction of a cell delay at FIRE, so the neuron's firing latency tN0 is included. SRC is held at its handoff level in reset, the release replica's source is held on its diode once the replica has decided, and the replica capacitor was sized for b near 0.5 (two attempts, a half-size replica and then a 2.7 um square one). The function bench (16 nA, schematic) then printed b of 0.396, 0.539 and 0.619 at the words 0, 27 and 63 at typical, within 0.35 to 0.65, but 0.226, 0.499 and 0.690 at fast. The spread over the words comes from the first cell, whose delay in cell delays falls from 1.11 at word 0 to 0.91 at word 63 at fast while tN0 stays between 1.6 and 2.6 ns, so no single replica size centres all three words. The row stays in signoff/pending. The first cell must track the later ones over the trim range before the replica can centre b at every corner.

@@ -11,3 +11,7 @@ READY counts rising edges of the OR of the even taps and of the OR of the odd ta
 ## 3 Fix
 
 Not fixed yet. The whole-circuit runs now last until READY, up to a stop time set for the slowest corner, and end 10 ns after it, so the slow corner gives its code. The cell's clear path must make TAP fall within a fraction of a cell delay at slow, as the architecture's one or two adjacent high taps assume, before the conversion time at slow and 16 nA stops carrying this delay.
+
+## 4 Fix in the regenerative cell
+
+In the regenerative cell, Mrearm overrides the tap driver as soon as the next cell fires, so TAP falls without waiting for the trip node. The cell_delay design bench (schematic) printed a TAP fall 0.014 cell delays after NEXT at typical and 0.013 at fast, against a third of a cell delay. With the release and neuron changes the conversion bench at slow (255 nA, word 0, schematic) then gave code 187 after 5.90 us from START to READY.

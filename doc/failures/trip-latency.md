@@ -16,3 +16,5 @@ The neuron trips at 0.2303 V (neuron bench, typical, IY = 78.125 nA), within 2 m
 The larger load also raises the neuron's supply current while its ramp crosses. The neuron bench at typical (IY = 78.125 nA) shows a crowbar of 6.1 uA, above the 5 uA of the architecture.
 
 After two devices were added that hold a cleared cell's trip node high in reset (doc/failures/cell-standby-crowbar.md), the same bench printed t0 = 1.64 ns at typical and 3.07 ns at fast (doc/records/cell_delay_corners.txt).
+
+The overshoot was removed by a new trip stage rather than a stronger load. The trip device Mtrip (two fingers of 0.25 by 0.3 um) sets VTR at about 0.42 V with a gate under 2 fF, 4% of CD. Its load runs from its own bias line VBT and is cut through Mcut as TAP rises, so the decision regenerates once the ramp crosses VTR and a decided cell draws no load current. The neuron uses the same trip devices at the same current density. The cell_delay design bench and the own rows cell_ratio_drift and cell_ratio_supply now keep VTR/VOPEN and its change over supply and temperature in view (doc/records/cell_delay_corners.txt and cell_delay_supply.txt).
