@@ -23,19 +23,13 @@ PARTS = {
 }
 
 
-def part_deck(path, header, netlist):
-    """A part deck with the run's header and cells in place of its title."""
-    body = (runner.ROOT / path).read_text().splitlines()[1:]
-    return "\n".join([f"* {path}", header, f".include {netlist}", *body]) + "\n"
-
-
 def body():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
     values = {}
     for name, (path, figure) in PARTS.items():
-        figures = runner.run_deck(part_deck(path, header, netlist), folder / name, name, [figure])
+        figures = runner.run_deck(runner.block_deck(path, header, netlist), folder / name, name, [figure])
         values[name] = figures[figure]
         print(f"{figure} = {values[name]:.6g}")
     code = values["neuron"] * 1e3 / values["loop"] / values["cell"]

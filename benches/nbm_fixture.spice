@@ -2,10 +2,13 @@
 * nbm_fixture.spice
 * Test fixture around the macro for the whole-circuit benches
 * ============================================================================
-* The supply reaches the macro through 1 ohm. IX and IREF are sunk by kit NMOS
-* mirrors with 1 pF on each pin, the digital pins are driven by kit buffers,
-* and every output is loaded by a kit buffer input. Drivers and loads run from
-* VBENCH, so the macro's supply current is the current of VSUP alone.
+* The supply reaches the macro through 1 ohm. IX and IREF are sunk by the
+* cascoded sinks of nbm_sink.spice, within 0.5% of their request over the
+* pins' level range, with 1 pF on each pin. A 0 V source in series with each
+* pin measures the current that the macro delivers. The digital pins are
+* driven by kit buffers, and every output is loaded by a kit buffer input.
+* Drivers and loads run from VBENCH, so the macro's supply current is the
+* current of VSUP alone.
 
 .subckt nbm_fixture VSUP VBENCH EN_IN START_IN TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3
 + TRIM_IN4 TRIM_IN5 VDD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 READY
@@ -19,16 +22,13 @@ rsupply VSUP VDD 1
 * ----------------------------------------------------------------------------
 * Current sinks
 * ----------------------------------------------------------------------------
-* W/L 2u/4u at 16 to 255 nA keeps the mirror output saturated above 0.3 V.
-iix    VBENCH IX_DIODE {ix}
-xixd   IX_DIODE IX_DIODE 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xixo   IX       IX_DIODE 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cix    IX 0 1p
+vix    IX        IX_SINK   0
+cix    IX_SINK   0         1p
+xixs   IX_SINK   VBENCH    nbm_sink current={ix}
 
-iiref  VBENCH IREF_DIODE {iref}
-xirefd IREF_DIODE IREF_DIODE 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xirefo IREF       IREF_DIODE 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-ciref  IREF 0 1p
+viref  IREF      IREF_SINK 0
+ciref  IREF_SINK 0         1p
+xirefs IREF_SINK VBENCH    nbm_sink current={iref}
 
 * ----------------------------------------------------------------------------
 * Input drivers

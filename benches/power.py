@@ -17,8 +17,10 @@ from nbm import runner
 def body():
     folder, vdd, temp = runner.bench_point()
     conversion = runner.Conversion(255e-9, runner.MID_WORD, vdd, temp, conversions=3)
-    codes, _, current = runner.convert(conversion, folder / "power", "power")
-    print("codes = " + " ".join(str(code) for code in codes))
+    result = runner.convert(conversion, folder / "power", "power")
+    current = result.supply_current
+    print("codes = " + " ".join(str(reading.code) for reading in result.readings))
+    print(f"iref_na = {result.readings[0].iref * 1e9:.3f}")
     print(f"i_avg_ua = {current * 1e6:.4f}")
     print(f"avg_uw = {current * vdd * 1e6:.4f}")
 

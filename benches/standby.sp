@@ -10,6 +10,7 @@
 .include spice/nbm_core.spice
 .include spice/nbm_ring.spice
 .include benches/nbm_fixture.spice
+.include benches/nbm_sink.spice
 
 vsup   vsup     0 {vdd}
 vbench vbench   0 {vdd}

@@ -22,7 +22,8 @@ def body():
     deltas = []
     for word in WORDS:
         conversion = runner.Conversion(ix, word, vdd, temp, conversions=2, startup=True)
-        codes, _, _ = runner.convert(conversion, folder / f"word{word}", f"word{word}")
+        codes = [reading.code for reading in
+                 runner.convert(conversion, folder / f"word{word}", f"word{word}").readings]
         print(f"first_code_w{word} = {codes[0]}")
         print(f"second_code_w{word} = {codes[1]}")
         deltas.append(abs(codes[0] - codes[1]))

@@ -3,8 +3,9 @@
 # Code shift from supply ripple and from the supply range
 # ============================================================================
 # At 128 nA and the mid trim word. A 20 mV peak-to-peak 10 MHz square ripple
-# with 1 ns edges is applied at eight phases of its period, and the supply is
-# set to both ends of its range at the corner's process and temperature.
+# with 1 ns edges is applied at eight phases of its period, from an operating
+# point at the mean supply and 1.5 us before START, and the supply is set to
+# both ends of its range at the corner's process and temperature.
 
 import sys
 from pathlib import Path
@@ -23,9 +24,10 @@ def body():
 
     def code(name, **settings):
         conversion = runner.Conversion(IX, runner.MID_WORD, settings.pop("vdd", vdd), temp, **settings)
-        codes, _, _ = runner.convert(conversion, folder / name, name)
-        print(f"code_{name} = {codes[0]}")
-        return codes[0]
+        reading = runner.convert(conversion, folder / name, name).readings[0]
+        print(f"code_{name} = {reading.code}")
+        print(f"ideal_{name} = {reading.ideal:.3f}")
+        return reading.code
 
     clean = code("clean")
     shifts = [abs(code(f"phase{k}", ripple=RIPPLE, ripple_phase=k / PHASES) - clean)

@@ -32,7 +32,7 @@ etrim5   trim5   0       bit5  0  {vdd}
 * ----------------------------------------------------------------------------
 * Array and one ten-unit cell source
 * ----------------------------------------------------------------------------
-xbias    vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 irefc vbp vbpc  nbm_bias
+xbias    vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 irefc vbp vbpc vbt nbm_bias
 xsource  source_mid vbp  vdd        vdd  sg13_lv_pmos  w=10u l=4u   ng=10 m=1
 +        as=2.2p ad=1.9p ps=16.4u pd=13.8u
 xcascode cell       vbpc source_mid vdd  sg13_lv_pmos  w=10u l=0.5u ng=10 m=1

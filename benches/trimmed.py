@@ -4,7 +4,8 @@
 # ============================================================================
 # The product trim procedure runs on simulated conversions at 27 C and 1.2 V
 # on the corner's process. The trimmed word is then converted at 16, 64 and
-# 255 nA at the row's supply and temperature.
+# 255 nA at the row's supply and temperature. Each error is scored against
+# 100 IX/IREF of the currents that the fixture delivered in the same run.
 
 import sys
 from pathlib import Path
@@ -23,10 +24,10 @@ def body():
     # Trim
     def measure(current, word):
         name = f"trim_{current:g}nA_w{word}"
-        codes, _, _ = runner.convert(runner.Conversion(current * 1e-9, word, TRIM_VDD, TRIM_TEMP),
-                                     folder / name, name)
-        print(f"reading = {word} {current:g} {codes[0]}")
-        return codes[0]
+        reading = runner.convert(runner.Conversion(current * 1e-9, word, TRIM_VDD, TRIM_TEMP),
+                                 folder / name, name).readings[0]
+        print(f"reading = {word} {current:g} {reading.code}")
+        return reading.code
 
     result, _ = trim.trim(measure)
     print(f"word = {result.word}")
@@ -35,10 +36,11 @@ def body():
     # Code error
     for current in CURRENTS:
         name = f"check_{current}nA"
-        codes, _, _ = runner.convert(runner.Conversion(current * 1e-9, result.word, vdd, temp),
-                                     folder / name, name)
-        print(f"code_{current} = {codes[0]}")
-        print(f"error_{current}_lsb = {abs(codes[0] - current)}")
+        reading = runner.convert(runner.Conversion(current * 1e-9, result.word, vdd, temp),
+                                 folder / name, name).readings[0]
+        print(f"code_{current} = {reading.code}")
+        print(f"ideal_{current} = {reading.ideal:.3f}")
+        print(f"error_{current}_lsb = {abs(reading.error):.3f}")
 
 
 runner.bench_main(body)

@@ -149,3 +149,119 @@ The budgets rest on six numbers, which were measured as follows.
    * - CPU time of one whole-circuit full-scale conversion
      - 239 s of one CPU at typical, against the 60 s of the budget; the function bench at 128 nA took 139 s
      - the conversion runner at 255 nA and word 31 (2.72 us from START to READY) and ``signoff sim signoff/nunbiasmeter.toml function --corner typical``, both measured while other simulations shared the machine, after the fixes in doc/failures/whole-circuit-cpu.md; a whole run of .ci/run then took 55.6 minutes on 8 cores (365 CPU-minutes), against the 30 minutes the architecture planned
+
+5 First cut on the true bench fixture
+-------------------------------------
+
+Before any circuit change, the first cut was run once more with the cascoded bench sinks, the 1 pF pin loads and the series 0 V sources, so that the bench's share of each figure is seen apart from the circuit's. The run was ``signoff run signoff/nunbiasmeter.toml`` at commit fd178bd, schematic, with every code error scored against the currents that the fixture delivered. Its figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 32 32
+
+   * - Row
+     - First cut on the true fixture
+     - Limit
+   * - code at 128 nA, mid word
+     - 126 at typical, 140 at slow, 100 at fast
+     - 96 to 160
+   * - code error after trim, 16 nA
+     - 4.22 LSB (fast, 70 C, 1.32 V); no value at slow, 0 C, 1.08 V, where READY came too late
+     - 1.64 LSB
+   * - code error after trim, 64 nA
+     - 9.22 LSB (fast, 70 C, 1.32 V)
+     - 3.56 LSB
+   * - code error after trim, 255 nA
+     - 28.14 LSB (fast, 70 C, 1.32 V)
+     - 11.2 LSB
+   * - start strobe to READY at full scale
+     - 4.70 us (slow, 255 nA at word 0)
+     - 8 us
+   * - code shift from supply ripple
+     - 3 LSB at fast, 2 at typical and slow
+     - 1 LSB
+   * - code difference between 1.08 and 1.32 V
+     - 7 LSB at typical and fast, 2 at slow
+     - 2 LSB
+   * - average supply power
+     - 16.64 uW (typical)
+     - 24 uW
+   * - supply current with enable low
+     - 406 nA (fast)
+     - 10 nA (stretch)
+   * - first conversion after start-up
+     - 1 LSB at most
+     - 1 LSB
+   * - least pin margin
+     - −60.7 mV at slow (IREF pin at 0.239 V), 20.7 mV at fast
+     - 0 mV
+   * - last-loop against first-loop cell delay
+     - −10.7% at typical, −17.0% at fast, −9.7% at slow
+     - ±1%
+   * - count offset b at FIRE, 16 nA, words 0, 27 and 63
+     - 0.166, −0.001 and −0.267 at typical; 0.253, −0.284 and −1.017 at fast; −2.37 at slow for word 0, and no value for word 27
+     - 0.35 to 0.65
+
+The bench's share was large. The code at slow fell from 170 on the old mirrors to 140, and the worst trimmed error at 255 nA is the circuit's own drift at the hot, high-supply end.
+
+6 Findings of the review of the first cut
+-----------------------------------------
+
+The review of the first cut gave the findings R11 to R22. Each line below names the change made, the run that shows it and the figure that run printed, or says plainly that the item is still open and why. Unless a line names another run, the whole-circuit figures come from ``signoff run -j 6 signoff/nunbiasmeter.toml`` at commit 34e9580 on the schematic with the runner's repeats described in doc/failures/slow-operating-point.md, and the block figures from the records of ``make design`` in doc/records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 40
+
+   * - No.
+     - Change
+     - Test or run
+     - Result
+   * - R11
+     - Cascoded kit NMOS sinks with thick-oxide bottom devices and a 0.25 V bench level, 1 pF and a 0 V source at each pin. Every code error, transfer and power figure uses the delivered currents.
+     - sink design bench at three corners (doc/records/sink.txt); function bench; section 5 above.
+     - The sinks stay within 0.33% of their request over each pin's level range at every corner, against 1%. The function bench prints IX and IREF as delivered, for example 127.96 and 100.03 nA at typical.
+   * - R12
+     - The charge stops on a regenerative decision referred to VSS (VTR about 0.42 V, trip gate under 2 fF), the trip load sits on its own line VBT and is cut once the cell has decided, and the neuron uses the same trip devices.
+     - cell_delay and neuron design benches; own rows cell_ratio_drift and cell_ratio_supply.
+     - VTR is 0.479, 0.422 and 0.358 V at slow, typical and fast, with VOPEN 2.9 to 4.3% above it. The row cell_ratio_drift is met at every corner, within −0.61 to +0.74%. The row cell_ratio_supply is 0.14 and 0.39% at typical and 0.67 and 0.21% at slow (0 and 70 C), but 0.861 and 0.828% at fast against 0.8%, so it stays pending.
+   * - R13
+     - b is read at FIRE from the continuous count with tN0 included. SRC is held at its handoff level in reset, and the release replica was resized twice.
+     - function bench, b at 16 nA at the words 0, 27 and 63 at every corner; row release_offset.
+     - b is 0.396, 0.539 and 0.619 at typical and 0.367, 0.450 and 0.491 at slow, but 0.226, 0.499 and 0.690 at fast, so the row is missed and stays pending (doc/failures/release-offset.md). tN0 is 1.2 to 2.6 ns, under 0.25 tD at every corner.
+   * - R14
+     - The bias lines that set IC carry no trip load and are decoupled to VDD by 0.5 pF each; SRC is held at its handoff level in reset.
+     - function bench, own row loop_delay_change.
+     - The last loop's cell delay is within +0.50% of the first at typical, −0.35% at fast and +0.39% at slow, against −10.7% to −17.0% in section 5.
+   * - R15
+     - The loop hangs from a switched follower rail, both pins are held by servos to a VSS-referred level, and a detector starts the loop.
+     - tl_dc design bench (doc/records/tl_dc.txt); own row pin_levels.
+     - VDD − x_source is at least 0.144 V at fast, 70 C, 255 nA, against 0.1 V. The least pin margin inside 0.3 V to VDD − 0.35 V is 40.5 mV at slow, 55.6 mV at fast and 226.0 mV at typical. The change of the law error over supply and temperature is not met: −0.52 to +1.08% at slow, −0.59 to +1.40% at typical and −0.80 to +2.77% at fast against 0.5%, after three attempts (doc/failures/tl-law-drift.md), and it stays pending.
+   * - R16
+     - The conversion bench runs 255 nA at word 0 and 300 nA at the mid word and takes the later READY. The cell's TAP falls through Mrearm as the next cell fires.
+     - conversion row at every corner; cell_delay design bench; trimmed rows at slow.
+     - TAP falls 0.017, 0.013 and 0.013 cell delays after NEXT at slow, typical and fast, against a third. The 255 nA conversion at word 0 ends 4.69, 5.90 and 3.55 us after START at typical, slow and fast, the 300 nA conversion at word 31 saturates at 255, and every trimmed conversion at slow, 0 C and 1.08 V ends with a code.
+   * - R17
+     - The trim procedure verifies at 192 nA, and its tests add dies at +30% and +37% that trim to low words, with every earlier case kept.
+     - tests/test_trim.py; trimmed rows.
+     - The tests pass. The trimmed bench sets word 28 at typical and slow and 29 at fast. Its worst errors are 1.361 LSB at 16 nA (typical, 0 C, 1.32 V), 1.065 LSB at 64 nA (slow, 0 C, 1.08 V) and 0.697 LSB at 255 nA (typical, 70 C, 1.08 V), against 1.64, 3.56 and 11.2.
+   * - R18
+     - The cell's VTR/VOPEN change between 1.08 and 1.32 V is an own row at 0 and 70 C at every corner.
+     - supply row; own row cell_ratio_supply.
+     - The supply row gives the same code at 1.08 and 1.32 V at every corner, 0 LSB against 2 (7 LSB in section 5). The ripple decks of that run and of section 5 started from an operating point half a swing below the mean supply, and at typical they carried no ripple at all (doc/failures/ripple-bench-start.md). With the corrected runner the 24 ripple decks, run outside the sign-off tool, gave the clean code at every phase and corner, and the CI run of commit b60ed59 printed 0 LSB at every corner, against 1. The cell's VTR/VOPEN change between the supply ends is in line R12.
+   * - R19
+     - The agreement bench is to run word 0 at 16, 64 and 255 nA and the mid word at 16 and 64 nA.
+     - agreement row.
+     - Not built. The row model_agreement waits for the Python model and stays pending with this plan.
+   * - R20
+     - VTR about 0.42 V at typical, with the source switches sized for slow, 0 C, 1.08 V.
+     - cell_delay design bench and its crossing run (doc/records/crossings_cell_delay.txt).
+     - VTR is 0.422 V and tD 18.36 ns at typical. At slow VTR is 0.479 V and tD 22.59 ns, and the cell converts at slow, 0 C, 1.08 V (doc/failures/cell-switch-headroom.md).
+   * - R21
+     - The trip load is cut once a cell has decided, and the release replica's source is held on its diode once the replica has decided.
+     - power row at typical with the delivered IREF.
+     - The average supply power at typical, with 100.00 nA of IREF delivered, is 11.16 uW against 24 uW (16.64 uW in section 5). The supply current with EN low is 198 nA at fast against the stretch goal of 10 nA (406 nA in section 5). It has not been worked on yet, and its source has not been measured.
+   * - R22
+     - Each tap and FIRE drives one sg13g2_inv_1 standing for the logic's input, and the mismatch bench biases every part from nbm_bias.
+     - function and mismatch benches.
+     - The mismatch bench (30 fixed seeds at typical) gives a 3-sigma gain error band of −23.1% to +20.9%, inside ±25%.

@@ -3,7 +3,8 @@
 # Whole-circuit conversions in ngspice for the command benches
 # ============================================================================
 """Writes one deck a conversion around the bench fixture, runs ngspice on one
-thread and reads back the code and the conversion time.
+thread and reads back the code, the conversion time, the currents that the
+fixture delivered into the pins and the pin levels.
 
 The deck takes the models, the corner and the cells from the sign-off header
 and netlist of the run, and overrides the supply and temperature where a
@@ -17,10 +18,12 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+from nbm import waveform
+
 ROOT = Path(__file__).resolve().parents[1]
 
 LEVELS = ["spice/nunbiasmeter.spice", "spice/nbm_core.spice", "spice/nbm_ring.spice",
-          "benches/nbm_fixture.spice"]
+          "benches/nbm_fixture.spice", "benches/nbm_sink.spice"]
 OSDI   = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 MID_WORD      = 31              # trim word at the middle of the correctable range
@@ -29,10 +32,21 @@ RAMP          = 5e-6            # s, supply ramp of the start-up runs
 EN_RISE       = 6e-6            # s
 SETTLE        = 20e-6           # s, EN to the first START, the loop's settling at 16 nA
 STARTUP_START = EN_RISE + SETTLE
+RIPPLE_SETTLE = 1.5e-6          # s, ripple before START, the pin level loop's settling at fast
+MEAN_STEP     = 0.5e-9          # s, the ripple's offset at the operating point falls to zero
 CELL_DELAY    = 30e-9           # s, above the slowest corner's, sets the stop time
 SPAN_MARGIN   = 1.5e-6          # s, release and READY overheads, long at slow and 16 nA
-RETRY_STEPS   = (1.5e-9, 1e-9)  # s, maximum steps tried after a too-small time step
-OFFSET_PROBES = ("v(xfixture.xdut.xcore.nrst_neuron)", "v(xfixture.xdut.t1)", "v(xfixture.xdut.t2)")
+RETRY_STEPS   = (2e-9, 1.5e-9, 1e-9)  # s, maximum steps tried after a too-small time step
+RETRY_TRTOL   = 7               # ngspice's own truncation factor, for the repeats
+OP_FAILED     = "operating point could not be simulated"
+PIN_PROBES    = {"ix": "i(v.xfixture.vix)", "iref": "i(v.xfixture.viref)",
+                 "v_ix": "v(xfixture.ix)", "v_iref": "v(xfixture.iref)"}
+TIMING_FILE   = "timing.txt"
+TAP_PROBES    = [f"v(xfixture.xdut.t{k})" for k in range(waveform.TAPS)]
+EDGE_PROBES   = {"release":        ("v(xfixture.xdut.nrst)", True),
+                 "neuron_release": ("v(xfixture.xdut.xcore.nrst_neuron)", True),
+                 "decision":       ("v(xfixture.xdut.xcore.xneuron.trip)", False),
+                 "fire":           ("v(xfixture.xdut.fire)", True)}
 FIGURE        = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -53,10 +67,13 @@ class Conversion:
     conversions: int = 1            # back to back
     startup: bool = False           # supply ramp and EN before the first START
     max_step: float = 2e-9          # s, a sixth of the typical cell delay
-    release_offset: bool = False    # also measure the neuron's release offset
+    timing: bool = False            # also write the edges of the first conversion
+    method: str = "trap"            # integration method
+    trtol: float = 10               # truncation error factor
 
     def first_start(self):
-        return STARTUP_START if self.startup else START_FALL
+        start = STARTUP_START if self.startup else START_FALL
+        return start + (RIPPLE_SETTLE if self.ripple else 0)
 
     def span(self):
         full = (min(self.ix, 300e-9) / self.iref * 100 + 8) * CELL_DELAY * 1.6
@@ -67,6 +84,26 @@ class Conversion:
 
     def stop_time(self):
         return self.first_start() + self.conversions * self.span()
+
+
+@dataclass(frozen=True)
+class Reading:
+    """One conversion, with the currents delivered into the pins."""
+    code: int
+    t_conv_us: float
+    ix: float                       # A, delivered over the conversion
+    iref: float                     # A
+    v_ix: float                     # V, pin level
+    v_iref: float                   # V
+
+    @property
+    def ideal(self):
+        """The code of an exact converter, 100 IX/IREF."""
+        return 100 * self.ix / self.iref
+
+    @property
+    def error(self):
+        return self.code - self.ideal
 
 
 # ----------------------------------------------------------------------------
@@ -93,16 +130,26 @@ def header_lines(header_text, vdd, temp):
 
 
 def supply_source(conversion):
+    """The supply, with any ripple added by series sources.
+
+    The ripple source starts at its low level, so another source lifts it by
+    half its swing at the operating point and then steps to zero. Without it
+    the operating point sits half a swing low, and the pins' slow level loop
+    still follows that step through the whole conversion.
+    """
     vdd = conversion.vdd
-    if conversion.startup:
-        return f"vsup vsup 0 pwl(0 0 {RAMP:g} {vdd:g})"
+    base = f"pwl(0 0 {RAMP:g} {vdd:g})" if conversion.startup else f"{vdd:g}"
     if conversion.ripple == 0:
-        return f"vsup vsup 0 {vdd:g}"
+        return f"vsup vsup 0 {base}"
     period = 1 / conversion.ripple_freq
-    low, high = vdd - conversion.ripple / 2, vdd + conversion.ripple / 2
+    half = conversion.ripple / 2
     delay = conversion.ripple_phase * period
-    return (f"vsup vsup 0 pulse({low:g} {high:g} {delay:g} 1n 1n "
-            f"{period / 2 - 1e-9:g} {period:g})")
+    return "\n".join([
+        f"vsup    vsup          supply_ripple {base}",
+        f"vripple supply_ripple supply_mean   pulse({-half:g} {half:g} {delay:g} 1n 1n "
+        f"{period / 2 - 1e-9:g} {period:g})",
+        f"vmean   supply_mean   0             pwl(0 {half:g} {MEAN_STEP:g} 0)",
+    ])
 
 
 def enable_source(conversion):
@@ -144,11 +191,11 @@ def deck_text(conversion, header_text, netlist, root=ROOT):
         "xfixture vsup vbench en_in start_in trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5",
         "+ vdd code0 code1 code2 code3 code4 code5 code6 code7 ready nbm_fixture"
         f" ix={conversion.ix:g} iref={conversion.iref:g}",
-        ".options method=gear reltol=1e-4",
+        f".options method={conversion.method} reltol=1e-4 chgtol=1e-16",
         ".save v(start_in) v(ready) i(vsup) " + " ".join(f"v(code{k})" for k in range(8))
-        + (" " + " ".join(OFFSET_PROBES) if conversion.release_offset else ""),
+        + " " + " ".join(PIN_PROBES.values()) + (" " + " ".join(timing_probes()) if conversion.timing else ""),
         ".control",
-        "set xtrtol=7",
+        f"set xtrtol={conversion.trtol:g}",
         f"let half = {vdd / 2:g}",
         # Stop 10 ns after the last READY rather than idle to the stop time
         f"stop when time > {conversion.last_start():g} when v(ready) > {vdd / 2:g}",
@@ -176,6 +223,9 @@ def deck_text(conversion, header_text, netlist, root=ROOT):
             f'echo "t_conv{n}_us = $&t_conv{n}"',
             f"meas tran charge{n} integ i(vsup) from=t_start{n} to=t_ready{n}",
         ]
+        for name, probe in PIN_PROBES.items():
+            lines += [f"meas tran {name}_avg{n} avg {probe} from=t_start{n} to=t_ready{n}",
+                      f'echo "{name}{n} = $&{name}_avg{n}"']
     # Supply current over the conversions alone, leaving out the idle gaps
     charge = " + ".join(f"charge{n}" for n in range(1, conversion.conversions + 1))
     busy = " + ".join(f"(t_ready{n} - t_start{n})" for n in range(1, conversion.conversions + 1))
@@ -183,17 +233,9 @@ def deck_text(conversion, header_text, netlist, root=ROOT):
         f"let i_avg = ({charge}) / ({busy})",
         'echo "i_avg = $&i_avg"',
     ]
-    # The count is floor(TN/tD + 1 + (t_neuron - t_first)/tD), so the offset
-    # 1 + (t_neuron - t_first)/tD centres the quantization at 0.5.
-    if conversion.release_offset:
-        neuron, first, second = OFFSET_PROBES
-        lines += [
-            f"meas tran t_neuron when {neuron}=half rise=1",
-            f"meas tran t_first when {first}=half rise=1",
-            f"meas tran t_second when {second}=half rise=1",
-            "let offset = 1 + (t_neuron - t_first) / (t_second - t_first)",
-            'echo "release_offset_lsb = $&offset"',
-        ]
+    if conversion.timing:
+        lines += ["set wr_singlescale", "set wr_vecnames",
+                  f"wrdata {TIMING_FILE} " + " ".join(timing_probes())]
     lines += [
         ".endc",
         ".end",
@@ -223,13 +265,16 @@ def write_spiceinit(folder):
 
 
 def run_deck(text, folder, name, needed):
-    """Run one deck in its own folder and return the figures it printed."""
+    """Run one deck in its own folder and return the figures it printed,
+    with the CPU seconds that ngspice took as cpu_s."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     (folder / f"{name}.sp").write_text(text)
+    before = os.times()
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                             capture_output=True, text=True)
+    after = os.times()
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SimulationError(f"{folder / name}.sp: ngspice exited with {result.returncode}")
@@ -237,7 +282,16 @@ def run_deck(text, folder, name, needed):
     missing = [key for key in needed if key not in figures]
     if missing:
         raise SimulationError(f"{folder / name}.sp: no figure {', '.join(missing)} in the log")
+    figures["cpu_s"] = (after.children_user + after.children_system
+                        - before.children_user - before.children_system)
     return figures
+
+
+def block_deck(path, header, netlist):
+    """A block deck of the project with a run's header and cells in place of
+    its title line."""
+    body = (ROOT / path).read_text().splitlines()[1:]
+    return "\n".join([f"* {path}", header, f".include {netlist}", *body]) + "\n"
 
 
 def bench_point():
@@ -255,34 +309,79 @@ def bench_main(body):
         raise SystemExit(1)
 
 
+@dataclass(frozen=True)
+class Result:
+    readings: list                  # one Reading a conversion
+    supply_current: float           # A, averaged over the conversions
+    timing: object = None           # waveform.Timing of the first conversion
+    cpu_s: float = 0.0              # CPU seconds of the ngspice run
+    ramp_start: bool = False        # started from a supply ramp, not an operating point
+
+
+def timing_probes():
+    return TAP_PROBES + [probe for probe, _ in EDGE_PROBES.values()]
+
+
+def read_timing(path, vdd, start):
+    """Count, offset and loop delays of the conversion started at start."""
+    waves = waveform.read_wrdata(path)
+    time = waveform.column(waves, "time")
+    half = vdd / 2
+    taps = [waveform.crossings(time, waveform.column(waves, probe), half) for probe in TAP_PROBES]
+    edges = {}
+    after = start
+    for name, (probe, rising) in EDGE_PROBES.items():
+        times = waveform.crossings(time, waveform.column(waves, probe), half, rising)
+        edges[name] = after = waveform.first_after(times, after, name.replace("_", " "))
+    return waveform.timing(taps, **edges)
+
+
 def convert(conversion, folder, name, header=None, netlist=None):
-    """Codes, conversion times in us and the average supply current in A."""
+    """Readings of every conversion, the supply current and the edge timing."""
     figures = run_conversion(conversion, folder, name, header, netlist)
-    codes = [int(round(figures[f"code{n}"])) for n in range(1, conversion.conversions + 1)]
-    times = [figures.get(f"t_conv{n}_us") for n in range(1, conversion.conversions + 1)]
-    return codes, times, -figures["i_avg"]
+    readings = [Reading(code=int(round(figures[f"code{n}"])), t_conv_us=figures[f"t_conv{n}_us"],
+                        ix=figures[f"ix{n}"], iref=figures[f"iref{n}"],
+                        v_ix=figures[f"v_ix{n}"], v_iref=figures[f"v_iref{n}"])
+                for n in range(1, conversion.conversions + 1)]
+    edges = None
+    if conversion.timing:
+        edges = read_timing(Path(folder) / TIMING_FILE, conversion.vdd, figures["t_start1"])
+    return Result(readings, -figures["i_avg"], edges, figures["cpu_s"],
+                  bool(figures["ramp_start"]))
 
 
 def run_conversion(conversion, folder, name, header=None, netlist=None):
     """Every figure that a conversion deck prints."""
     header = Path(header or os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = netlist or os.environ["SIGNOFF_NETLIST"]
-    code_names = [f"code{n}" for n in range(1, conversion.conversions + 1)]
-    needed = code_names + ["i_avg"] + (["release_offset_lsb"] if conversion.release_offset else [])
+    needed = ["i_avg", "t_start1"]
+    for n in range(1, conversion.conversions + 1):
+        needed += [f"code{n}", f"t_conv{n}_us"] + [f"{pin}{n}" for pin in PIN_PROBES]
 
-    # ngspice can stop on a too-small time step in the ring's handoff at the
-    # slow corner. The run is then repeated with a smaller maximum step, which
+    # The whole circuit's operating point does not converge at some slow
+    # points, doc/failures/slow-operating-point.md. Such a run is repeated
+    # from a supply ramp and EN, as the start-up bench powers the macro up.
+    # ngspice can also stop on a too-small time step in the ring's handoff at
+    # the slow corner. The run is then repeated with ngspice's own truncation
+    # factor, first at the same maximum step and then at smaller ones, which
     # only changes where the time points fall.
-    for retry_step in (None, *RETRY_STEPS):
-        if retry_step is not None:
-            print(f"runner: {name}: too small a time step, repeated with a "
-                  f"{retry_step * 1e9:g} ns maximum step", file=sys.stderr)
-            conversion = replace(conversion, max_step=retry_step)
+    retry_steps = list(RETRY_STEPS)
+    while True:
         try:
             figures = run_deck(deck_text(conversion, header, netlist), folder, name, needed)
             break
         except SimulationError:
             log = (Path(folder) / f"{name}.log").read_text()
-            if "Timestep too small" not in log or retry_step == RETRY_STEPS[-1]:
+            if OP_FAILED in log and not conversion.startup:
+                print(f"runner: {name}: no operating point, repeated from a supply ramp",
+                      file=sys.stderr)
+                conversion = replace(conversion, startup=True)
+                continue
+            if "Timestep too small" not in log or not retry_steps:
                 raise
+            retry_step = retry_steps.pop(0)
+            print(f"runner: {name}: too small a time step, repeated with xtrtol="
+                  f"{RETRY_TRTOL} and a {retry_step * 1e9:g} ns maximum step", file=sys.stderr)
+            conversion = replace(conversion, max_step=retry_step, trtol=RETRY_TRTOL)
+    figures["ramp_start"] = float(conversion.startup)
     return figures

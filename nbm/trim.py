@@ -6,7 +6,7 @@
 
 The tester applies two currents at the nominal word, reads two codes, solves
 for gain and offset, sets the word that brings the gain to one LSB per nA and
-verifies it at 128 nA. The procedure is a step function over the readings
+verifies it at 192 nA. The procedure is a step function over the readings
 taken so far, so it serves a tester loop and a simulation alike:
 
     python3 -m nbm.trim READINGS
@@ -31,7 +31,7 @@ WORD_NOMINAL  = 27       # unit gain at typical
 LOW_POINT     = 32.0     # nA
 HIGH_POINT    = 192.0    # nA
 RETAKE_POINT  = 128.0    # nA, taken instead of a saturated high point
-VERIFY_POINT  = 128.0    # nA
+VERIFY_POINT  = 192.0    # nA, where one code is 0.52% of the reading
 FULL_SCALE    = 255
 VERIFY_LIMIT  = 2        # LSB off at the verify point that calls for a step
 MAX_STEPS     = 2

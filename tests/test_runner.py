@@ -3,6 +3,8 @@
 # Tests of the whole-circuit conversion runner
 # ============================================================================
 
+from dataclasses import replace
+
 import pytest
 
 from nbm import runner
@@ -52,14 +54,44 @@ def test_trim_word_sets_its_bits_lsb_first(tmp_path):
                       "vtrim3": "0", "vtrim4": "0", "vtrim5": "1.2"}
 
 
+def source_values(text, name, shape):
+    line = next(line for line in text.splitlines() if line.split()[0] == name)
+    return [runner.spice_number(v) for v in line.split(f"{shape}(")[1].rstrip(")").split()]
+
+
 def test_ripple_is_a_square_of_the_given_swing_and_phase():
     conversion = runner.Conversion(128e-9, 31, 1.2, 27, ripple=0.02, ripple_phase=0.25)
-    source = runner.supply_source(conversion).split("pulse(")[1].rstrip(")").split()
-    low, high, delay, rise, fall, width, period = (runner.spice_number(v) for v in source)
-    assert (low, high) == (pytest.approx(1.19), pytest.approx(1.21))
+    text = runner.supply_source(conversion)
+    low, high, delay, rise, fall, width, period = source_values(text, "vripple", "pulse")
+    assert (low, high) == (pytest.approx(-0.01), pytest.approx(0.01))
     assert period == pytest.approx(100e-9)
     assert delay == pytest.approx(25e-9)
     assert rise == fall == pytest.approx(1e-9)
+    base = next(line for line in text.splitlines() if line.startswith("vsup "))
+    assert runner.spice_number(base.split()[-1]) == pytest.approx(1.2)
+
+
+def test_ripple_starts_at_the_mean_supply():
+    conversion = runner.Conversion(128e-9, 31, 1.2, 27, ripple=0.02)
+    text = runner.supply_source(conversion)
+    low = source_values(text, "vripple", "pulse")[0]
+    lift = source_values(text, "vmean", "pwl")
+    assert low + lift[1] == pytest.approx(0)
+    assert lift[2:] == [pytest.approx(runner.MEAN_STEP), 0]
+
+
+def test_ripple_stays_on_a_supply_ramp():
+    conversion = runner.Conversion(16e-9, 31, 1.2, 27, ripple=0.02, startup=True)
+    text = runner.supply_source(conversion)
+    assert source_values(text, "vsup", "pwl") == [0, 0, pytest.approx(runner.RAMP), pytest.approx(1.2)]
+    assert source_values(text, "vripple", "pulse")[:2] == [pytest.approx(-0.01), pytest.approx(0.01)]
+
+
+def test_start_waits_for_the_ripple_to_settle():
+    clean = runner.Conversion(128e-9, 31, 1.2, 27)
+    rippled = replace(clean, ripple=0.02)
+    assert rippled.first_start() - clean.first_start() == pytest.approx(runner.RIPPLE_SETTLE)
+    assert rippled.stop_time() - clean.stop_time() == pytest.approx(runner.RIPPLE_SETTLE)
 
 
 def test_start_falls_once_a_conversion():
@@ -78,6 +110,7 @@ def test_run_deck_reads_a_known_answer(tmp_path):
     deck = "divider\nv1 a 0 1.2\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet x = v(b)\necho \"x = $&x\"\n.endc\n.end\n"
     figures = runner.run_deck(deck, tmp_path, "divider", ["x"])
     assert figures["x"] == pytest.approx(0.9)
+    assert figures["cpu_s"] >= 0
 
 
 def test_run_deck_fails_on_a_missing_figure(tmp_path):
@@ -121,11 +154,13 @@ def fake_ngspice(monkeypatch, tmp_path, logs):
 
     def run_deck(text, folder, name, needed):
         steps.append(float(text.split("\ntran 1n ")[1].split()[2]))
+        (tmp_path / "deck.sp").write_text(text)
         log = logs.pop(0)
         (tmp_path / f"{name}.log").write_text(log)
         figures = runner.parse_figures(log)
         if any(key not in figures for key in needed):
             raise runner.SimulationError("no figure")
+        figures["cpu_s"] = 1.0
         return figures
 
     monkeypatch.setattr(runner, "run_deck", run_deck)
@@ -133,13 +168,35 @@ def fake_ngspice(monkeypatch, tmp_path, logs):
     return steps
 
 
+CONVERSION_LOG = ("t_start1 = 5e-07\ncode1 = 135\nt_conv1_us = 2.5\ni_avg = -1e-05\n"
+                  "ix1 = 1.3e-07\niref1 = 1.04e-07\nv_ix1 = 0.6\nv_iref1 = 0.5\n")
+
+
 def test_too_small_a_step_is_repeated_with_a_smaller_one(monkeypatch, tmp_path):
-    logs = ["doAnalyses: TRAN:  Timestep too small", "code1 = 135\ni_avg = -1e-05\n"]
+    logs = ["doAnalyses: TRAN:  Timestep too small", CONVERSION_LOG]
     steps = fake_ngspice(monkeypatch, tmp_path, logs)
-    codes, _, current = runner.convert(runner.Conversion(128e-9, 18, 1.2, 27), tmp_path, "run",
-                                       header=tmp_path / "header.spice", netlist="cells.spice")
-    assert codes == [135] and current == pytest.approx(1e-5)
-    assert steps == [2e-9, 1.5e-9]
+    result = runner.convert(runner.Conversion(128e-9, 18, 1.2, 27), tmp_path, "run",
+                            header=tmp_path / "header.spice", netlist="cells.spice")
+    assert [r.code for r in result.readings] == [135]
+    assert result.supply_current == pytest.approx(1e-5)
+    assert steps == [2e-9, 2e-9]
+    assert "set xtrtol=7\n" in (tmp_path / "deck.sp").read_text()
+
+
+def test_reading_is_scored_against_the_delivered_currents(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, tmp_path, [CONVERSION_LOG])
+    reading = runner.convert(runner.Conversion(128e-9, 18, 1.2, 27), tmp_path, "run",
+                             header=tmp_path / "header.spice", netlist="cells.spice").readings[0]
+    assert reading.ideal == pytest.approx(125.0)
+    assert reading.error == pytest.approx(10.0)
+    assert (reading.v_ix, reading.v_iref) == (0.6, 0.5)
+
+
+def test_a_conversion_without_its_pin_currents_fails(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, tmp_path, [CONVERSION_LOG.replace("iref1", "other")])
+    with pytest.raises(runner.SimulationError):
+        runner.convert(runner.Conversion(128e-9, 18, 1.2, 27), tmp_path, "run",
+                       header=tmp_path / "header.spice", netlist="cells.spice")
 
 
 def test_other_failures_are_not_repeated(monkeypatch, tmp_path):
@@ -151,8 +208,34 @@ def test_other_failures_are_not_repeated(monkeypatch, tmp_path):
 
 
 def test_repeated_too_small_steps_fail_in_the_end(monkeypatch, tmp_path):
-    steps = fake_ngspice(monkeypatch, tmp_path, ["Timestep too small"] * 3)
+    steps = fake_ngspice(monkeypatch, tmp_path, ["Timestep too small"] * 4)
     with pytest.raises(runner.SimulationError):
         runner.convert(runner.Conversion(128e-9, 18, 1.2, 27), tmp_path, "run",
                        header=tmp_path / "header.spice", netlist="cells.spice")
-    assert steps == [2e-9, 1.5e-9, 1e-9]
+    assert steps == [2e-9, 2e-9, 1.5e-9, 1e-9]
+
+
+def test_a_failed_operating_point_is_repeated_from_a_supply_ramp(monkeypatch, tmp_path):
+    logs = ["Error: The operating point could not be simulated successfully.\n"
+            "doAnalyses: OP:  Timestep too small", CONVERSION_LOG]
+    steps = fake_ngspice(monkeypatch, tmp_path, logs)
+    result = runner.convert(runner.Conversion(16e-9, 0, 1.08, 0), tmp_path, "run",
+                            header=tmp_path / "header.spice", netlist="cells.spice")
+    assert result.ramp_start
+    assert steps == [2e-9, 2e-9]
+    assert "pwl(0 0" in (tmp_path / "deck.sp").read_text()
+
+
+def test_a_ramp_start_that_fails_its_operating_point_fails(monkeypatch, tmp_path):
+    failed = "Error: The operating point could not be simulated successfully."
+    fake_ngspice(monkeypatch, tmp_path, [failed, failed])
+    with pytest.raises(runner.SimulationError):
+        runner.convert(runner.Conversion(16e-9, 0, 1.08, 0), tmp_path, "run",
+                       header=tmp_path / "header.spice", netlist="cells.spice")
+
+
+def test_a_settled_start_is_not_a_ramp_start(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, tmp_path, [CONVERSION_LOG])
+    result = runner.convert(runner.Conversion(128e-9, 18, 1.2, 27), tmp_path, "run",
+                            header=tmp_path / "header.spice", netlist="cells.spice")
+    assert not result.ramp_start

@@ -37,7 +37,7 @@ def run_cli(*args, stdin=None):
 # Trimmed dies
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("error_pct", [-27, 0, 20, 37])
+@pytest.mark.parametrize("error_pct", [-27, 0, 20, 30, 37])
 def test_die_is_trimmed_to_unit_gain(error_pct):
     gain = 1 + error_pct / 100
     result, readings = trim.trim(die(gain))
@@ -47,10 +47,12 @@ def test_die_is_trimmed_to_unit_gain(error_pct):
     assert len(readings) <= 2 + 1 + 1 + trim.MAX_STEPS
 
 
-def test_known_word_of_a_fast_die():
-    result, _ = trim.trim(die(1.20))
-    assert result.word == 11
-    assert result.gain == pytest.approx(1.20, abs=1e-9)
+@pytest.mark.parametrize("gain, word", [(1.20, 11), (1.30, 4), (1.37, 1)])
+def test_known_word_of_a_fast_die(gain, word):
+    result, readings = trim.trim(die(gain))
+    assert result.word == word
+    verified = [r for r in readings if r.word == word and r.current == trim.VERIFY_POINT]
+    assert len(verified) == 1
 
 
 def test_saturated_high_point_is_retaken_at_128():
@@ -70,23 +72,29 @@ def test_offset_is_solved_with_its_sign():
 
 
 def test_verify_steps_toward_the_verify_code():
-    # The die reads 3 LSB high at 128 nA at the solved word.
+    # A die 20% fast solves to word 11 and reads 3 LSB high at the verify point there.
     def measure(current, word):
-        code = die(1.0)(current, word)
-        return code + 3 if current == trim.VERIFY_POINT and word == 27 else code
+        code = die(1.20)(current, word)
+        return code + 3 if current == trim.VERIFY_POINT and word == 11 else code
     result, readings = trim.trim(measure)
-    assert result.word == 26
-    assert [r.word for r in readings if r.current == trim.VERIFY_POINT] == [27, 26]
+    assert result.word == 10
+    assert [r.word for r in readings if r.current == trim.VERIFY_POINT][1:] == [11, 10]
 
 
 def test_verify_steps_at_most_twice():
     def measure(current, word):
-        code = die(1.0)(current, word)
-        return code + 5 if current == trim.VERIFY_POINT else code
+        code = die(1.20)(current, word)
+        return code + 9 if current == trim.VERIFY_POINT and word != trim.WORD_NOMINAL else code
     result, readings = trim.trim(measure)
     verified = [r.word for r in readings if r.current == trim.VERIFY_POINT]
-    assert verified == [27, 26, 25]
-    assert result.word == 25
+    assert verified[1:] == [11, 10, 9]
+    assert result.word == 9
+
+
+def test_verify_at_the_nominal_word_reuses_the_high_point():
+    result, readings = trim.trim(die(1.0))
+    assert result.word == trim.WORD_NOMINAL
+    assert len(readings) == 2
 
 
 # ----------------------------------------------------------------------------
@@ -126,7 +134,7 @@ def test_first_steps_from_no_readings():
 def test_saturated_file_asks_for_the_retake_then_the_verify():
     result = run_cli(str(CASES / "trim_saturated.txt"))
     assert result.returncode == 0
-    assert result.stdout.strip() == "measure 128 1"
+    assert result.stdout.strip() == "measure 192 1"
 
 
 # ----------------------------------------------------------------------------

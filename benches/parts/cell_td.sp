@@ -41,13 +41,16 @@ Xdnrst   vdd_ring nrst_in nrst bench_driver
 * Cell 2 is the cell under test. Cell 0 is held fired in reset, cell 1 starts
 * at the release, and cell 3 takes the source from cell 2, as in the ring.
 
-Xbias    vdd_ring 0 en trim0 trim1 trim2 trim3 trim4 trim5 irefc vbp vbpc nbm_bias
-Xsource  vdd_ring 0 vbp vbpc nrst src nbm_source
+Xbias    vdd_ring 0 en trim0 trim1 trim2 trim3 trim4 trim5 irefc vbp vbpc vbt nbm_bias
+XCvbp    vbp  vdd_ring cap_cmim w=16e-6 l=20.5e-6 m=1
+XCvbpc   vbpc vdd_ring cap_cmim w=16e-6 l=20.5e-6 m=1
+XCvbt    vbt  vdd_ring cap_cmim w=16e-6 l=20.5e-6 m=1
+Xsource  vdd_ring 0 vbp vbpc nrst src nrst_b nbm_source
 Csrc     src  0 20f
-X0       vdd_ring 0 vbp src nrst vdd_ring 0 tap1 tap0 nbm_cell
-X1       vdd_ring 0 vbp src nrst 0 tap0 tap  tap1 nbm_cell
-X2       vdd_ring 0 vbp src nrst 0 tap1 tap3 tap  nbm_cell
-X3       vdd_ring 0 vbp src nrst 0 tap  0    tap3 nbm_cell
+X0       vdd_ring 0 vbt src nrst nrst_b vdd_ring 0        tap3 tap1 tap0 nbm_cell
+X1       vdd_ring 0 vbt src nrst nrst_b 0        vdd_ring tap0 tap  tap1 nbm_cell
+X2       vdd_ring 0 vbt src nrst nrst_b 0        vdd_ring tap1 tap3 tap  nbm_cell
+X3       vdd_ring 0 vbt src nrst nrst_b 0        vdd_ring tap  tap0 tap3 nbm_cell
 Xbuf1    vdd_ring 0 tap1 out1 nbm_tapbuf
 Xbuf2    vdd_ring 0 tap  out2 nbm_tapbuf
 Xbuf3    vdd_ring 0 tap3 out3 nbm_tapbuf
@@ -55,7 +58,7 @@ Cwire1   tap1 0 10f
 Cwire2   tap  0 10f
 Cwire3   tap3 0 10f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=1e-16
 
 *------------------------------------------------------------------------------
 * Measurements

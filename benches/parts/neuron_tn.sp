@@ -8,14 +8,8 @@
 .param iy   = 78.125n
 
 *------------------------------------------------------------------------------
-* Bench bias replica and driver
+* Driver
 *------------------------------------------------------------------------------
-
-.subckt bench_bias VDD VBP
-XMdiode  VBP VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Ibias    VBP 0   98n
-Cbp      VBP VDD 2p
-.ends
 
 .subckt bench_driver VDD IN OUT
 XMp1 mid IN  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -32,9 +26,14 @@ Vsupply  supply   0        {vdd + dvdd}
 Rdut     supply   vdd_dut  1
 Vprobe   vdd_dut  vdd_cell 0
 Rrest    supply   vdd_rest 1
-Xbias    vdd_rest vbp bench_bias
 
-Vnrst    nrst_in  0 PWL(0 0 100n 0 100.1n {vdd + dvdd})
+* The trip load line comes from the trim array at word 27, as in the macro,
+* fed with an ideal 100 nA copy of the reference.
+Iref     vdd_rest irefc    100n
+Xbias    vdd_rest 0 vdd_rest vdd_rest vdd_rest 0 vdd_rest vdd_rest 0 irefc vbp vbpc vbt nbm_bias
+XCvbt    vbt      vdd_rest cap_cmim w=16e-6 l=20.5e-6 m=1
+
+Vnrst    nrst_in  0 PWL(0 0 2u 0 2.0001u {vdd + dvdd})
 Xdnrst   vdd_rest nrst_in nrst bench_driver
 
 * Ideal loop outputs: IY into the capacitor node, IYD into the mirror diode.
@@ -46,7 +45,7 @@ Iyd      vdd_rest iyd {iy}
 *------------------------------------------------------------------------------
 * FIRE drives one logic input and an estimated 10 fF wire.
 
-X1       vdd_cell 0 vbp vbp nrst iy iyd fire nbm_neuron
+X1       vdd_cell 0 vbt nrst iy iyd fire nbm_neuron
 Xlogic   vdd_rest fire fire_logic bench_driver
 Cwire    fire 0 10f
 
@@ -61,7 +60,7 @@ Cwire    fire 0 10f
 
 .control
 save v(fire) v(nrst) v(supply)
-tran 2n 2.5u 0 5n
+tran 2n 4.5u 0 5n
 meas tran supply_v avg v(supply) from=10n to=20n
 let half = supply_v / 2
 meas tran t_release when v(nrst)=$&half rise=1

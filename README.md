@@ -10,20 +10,20 @@ The signal path runs from the pins to the code as follows.
 IX ───► nbm_tl ──IY──► nbm_neuron ──FIRE─────────────────────┐
 IREF ─► │                 ▲ release, half a cell late         ▼
         │                 nbm_delay ◄── NRST ── nbm_control ──► CODE[7:0], READY
-        └─IREFC─► nbm_bias ──VBP, VBPC──► nbm_ring ──TAP[15:0]──► ▲
-TRIM[5:0] ──────► ┘                         ▲ NRST      START, EN ┘
+        └─IREFC─► nbm_bias ──VBP, VBPC, VBT──► nbm_ring ──TAP[15:0]──► ▲
+TRIM[5:0] ──────► ┘                              ▲ NRST      START, EN ┘
 ```
 
 | Block | View | Function |
 |---|---|---|
 | nbm_tl | xschem | stacked subthreshold PMOS loop, IY = IREF²/IX, with copies of IY and IREF |
-| nbm_bias | xschem | trim array, g(w) = (71 + w)/102, cell bias lines VBP and VBPC |
-| nbm_neuron | xschem | integrate-and-fire neuron on CN with its trip stage and discharge mirror |
-| nbm_delay | xschem | half-size replica cell that releases the neuron half a cell delay after the ring |
-| nbm_source | xschem | cascoded cell current source, shared by the ring and, as a second copy, by nbm_delay |
-| nbm_cell | xschem | spiking delay cell with handshake reset |
+| nbm_bias | xschem | trim array, g(w) = (71 + w)/102, cell source lines VBP and VBPC, trip load line VBT |
+| nbm_neuron | xschem | integrate-and-fire neuron on CN with the cells' trip stage and a discharge mirror |
+| nbm_delay | xschem | replica cell that releases the neuron, sized for a count offset of half a cell delay at FIRE |
+| nbm_source | xschem | cascoded cell current source, shared by the ring and, as a second copy, by nbm_delay, holding SRC at its handoff level in reset |
+| nbm_cell | xschem | spiking delay cell whose charge stops on a regenerative VSS-referred decision, with handshake reset |
 | nbm_tapbuf | xschem | tap buffer |
-| nbm_ring | SPICE | 16 cells, their shared source and 16 tap buffers, with estimated wire loads |
+| nbm_ring | SPICE, drawn | 16 cells, their shared source, 16 tap buffers and the bias decoupling, with estimated wire loads, drawn by a Magic script |
 | nbm_core | SPICE | analog top |
 | nbm_control | SystemVerilog | start and abort, loop counters, capture, encoder, saturation, READY |
 | nunbiasmeter | SPICE | nbm_core with nbm_control through d_cosim |
@@ -38,24 +38,24 @@ comes from the schematic on transistors, the RTL or the model.
 
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| function_typical | at least 96, at most 160 | 134 | LSB | typical | schematic | met on the schematic |
-| function_corners | at least 96, at most 160 | 170 | LSB | slow | schematic | missed on the schematic |
-| code_error_16 | at most 1.64 |  | LSB |  |  | not measured |
-| code_error_64 | at most 3.56 |  | LSB |  |  | not measured |
-| code_error_255 | at most 11.2 |  | LSB |  |  | not measured |
-| conversion_time | at most 8 | 4.3781 | us | slow | schematic | met on the schematic |
-| gain_error_3sigma | at least -25, at most 25 | 19.697 | % | typical, 3sigma of 30 samples | schematic | met on the schematic |
+| function_typical | at least 96, at most 160 | 132 | LSB | typical | schematic | met on the schematic |
+| function_corners | at least 96, at most 160 | 133 | LSB | slow | schematic | met on the schematic |
+| code_error_16 | at most 1.64 | 1.361 | LSB | typical temp=0 vdd=1.32 | schematic | met on the schematic |
+| code_error_64 | at most 3.56 | 1.065 | LSB | slow temp=0 vdd=1.08 | schematic | met on the schematic |
+| code_error_255 | at most 11.2 | 0.697 | LSB | typical temp=70 vdd=1.08 | schematic | met on the schematic |
+| conversion_time | at most 8 | 5.8956 | us | slow | schematic | met on the schematic |
+| gain_error_3sigma | at least -25, at most 25 | -23.136 | % | typical, 3sigma of 30 samples | schematic | met on the schematic |
 | trim_span_low | at most -30 | -30.391 | % | typical | schematic | met on the schematic |
 | trim_span_high | at least 30 | 31.367 | % | slow | schematic | met on the schematic |
 | trim_step | at most 1 | 0.98597 | % | fast | schematic | met on the schematic |
 | dnl | at most 0.75 |  | LSB |  |  | not measured |
 | inl | at most 2 |  | LSB |  |  | not measured |
-| ripple_shift | at most 1 | 2 | LSB | fast | schematic | missed on the schematic |
-| supply_shift | at most 2 | 10 | LSB | typical | schematic | missed on the schematic |
-| power | at most 24 | 18.325 | uW | typical | schematic | met on the schematic |
-| standby | at most 10 | 387.42 | nA | fast | schematic | missed on the schematic (stretch) |
-| startup | at most 1 | 0 | LSB | typical ix=16n | schematic | met on the schematic |
-| loop_phase_margin | at least 45 | 62.338 | deg | fast ix=16n | schematic | met on the schematic |
+| ripple_shift | at most 1 | 0 | LSB | typical | schematic | met on the schematic |
+| supply_shift | at most 2 | 0 | LSB | typical | schematic | met on the schematic |
+| power | at most 24 | 11.164 | uW | typical | schematic | met on the schematic |
+| standby | at most 10 | 198.33 | nA | fast | schematic | missed on the schematic (stretch) |
+| startup | at most 1 |  | LSB |  |  | not measured |
+| loop_phase_margin | at least 45 | 55.145 | deg | slow ix=255n | schematic | met on the schematic |
 | model_agreement | at most 2 |  | LSB |  |  | not measured |
 | logic_bench | at most 0 | 0 | count | typical | RTL | met |
 | logic_reset | at most 0 | 0 | count | typical | RTL | met |
@@ -66,26 +66,32 @@ comes from the schematic on transistors, the RTL or the model.
 | logic_route | at most 0 |  | count |  |  | not measured |
 | logic_power | no limit |  | uW |  |  | not measured (stretch) |
 | logic_full_scale_end | at most 0 | 0 | count | typical | RTL | met |
-| release_offset | at least 0.35, at most 0.65 | -0.5007 | LSB | slow | schematic | missed on the schematic |
+| release_offset | at least 0.35, at most 0.65 | 0.2262 | LSB | fast | schematic | missed on the schematic |
+| pin_levels | at least 0 | 40.5 | mV | slow | schematic | met on the schematic |
+| loop_delay_change | at least -1, at most 1 | 0.4988 | % | typical | schematic | met on the schematic |
+| cell_ratio_drift | at least -1, at most 1 | 0.7407 | % | fast temp=70 vdd=1.32 | schematic | met on the schematic |
+| cell_ratio_supply | at most 0.8 | 0.8613 | % | fast temp=0 | schematic | missed on the schematic |
 
 <!-- end of results -->
+
+The table was generated from the CI run of commit b60ed59 on the schematic. None of its figures comes from the extracted ring yet. In that run the start-up bench at slow and 255 nA ran past its 30-minute time-out, so the startup row has no figure. Its limit is now 60 minutes, as for the trimmed and supply benches, and `signoff sim signoff/nunbiasmeter.toml startup --corner slow --at ix=255n` then printed 187 for both conversions at word 0, 0 LSB.
 
 Rows that are not met, and every part of the specification not built yet, are listed in signoff/pending with their figures and reasons.
 
 ## 3 Use
 
-The project needs the sign-off command `signoff`, installed on the design machine, and the IHP SG13G2 kit under $PDK_ROOT with ngspice, xschem, Icarus Verilog and Yosys. Python packages come from PyPI (numpy, scipy, matplotlib and pytest). Two commands build and check everything from source.
+The project needs the sign-off command `signoff`, installed on the design machine, and the IHP SG13G2 kit under $PDK_ROOT with ngspice, xschem, Magic, KLayout, Icarus Verilog and Yosys. Python packages come from PyPI (numpy, scipy, matplotlib and pytest), listed in requirements.txt, and `make test` installs them with pip. Two commands build and check everything from source.
 
 ```
 make signoff
 make test
 ```
 
-`make signoff` netlists the schematics, compiles the control for d_cosim and runs `signoff run` on each configuration in signoff/. The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `make test` runs the tests of the trim procedure, the conversion runner and the results table. `make design` reruns the design benches that no specification row reads and rewrites their records in doc/records.
+`make signoff` netlists the schematics, compiles the control for d_cosim, draws the ring with `make layout` and runs `signoff run` on each configuration in signoff/. The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `make test` runs the tests of the trim procedure, the conversion runner and the results table. `make design` reruns the design benches that no specification row reads and rewrites their records in doc/records. `make crossings` runs each block's shortest bench at the crossings of the specified ranges, outside CI, and rewrites their records in doc/records. `make ring-image` rewrites the picture of the drawn ring in doc/.
 
 ## 4 Trim procedure
 
-The tester runs `python3 -m nbm.trim READINGS`, where READINGS holds one line `word current_nA code` for each conversion read so far. It prints the next step, either `measure CURRENT_NA WORD` or `trim WORD GAIN OFFSET`. The procedure reads 32 and 192 nA at the nominal word 27, retakes a saturated 192 nA point at 128 nA, solves for gain and offset, sets the word, and verifies it at 128 nA, stepping one word at most twice. A garbled, missing or impossible reading stops it with an error and exit status 2.
+The tester runs `python3 -m nbm.trim READINGS`, where READINGS holds one line `word current_nA code` for each conversion read so far. It prints the next step, either `measure CURRENT_NA WORD` or `trim WORD GAIN OFFSET`. The procedure reads 32 and 192 nA at the nominal word 27, retakes a saturated 192 nA point at 128 nA, solves for gain and offset, sets the word, and verifies it at 192 nA, stepping one word at most twice. A garbled, missing or impossible reading stops it with an error and exit status 2.
 
 ## 5 Repository
 
@@ -95,9 +101,10 @@ The folders follow the flow of the design.
 |---|---|
 | xschem/ | leaf schematics |
 | spice/ | nbm_ring, nbm_core, nunbiasmeter |
+| layout/ | the ring's Magic script and the script of its picture |
 | rtl/, tb/ | the control, its d_cosim wrapper and its benches |
 | benches/ | one deck or command for each bench, the bench fixture and the design benches |
 | nbm/ | Python: trim procedure, conversion runner, results table |
-| signoff/ | configuration, copy of the locked limits, pending list |
+| signoff/ | configurations, copies of the locked limits, pending list |
 | tests/ | pytest, cases and fault patches |
-| doc/ | design review, failure notes, design-bench records |
+| doc/ | design review, drawn ring, failure notes, design-bench records |
