@@ -42,13 +42,17 @@ build/nbm_control_cosim.vvp: rtl/nbm_control.sv rtl/nbm_control_cosim.sv
 # Drawn ring
 # ----------------------------------------------------------------------------
 # Magic draws the ring from layout/nbm_ring.tcl. The ring's schematic for LVS
-# holds the leaves' netlists and the ring without its estimated wire loads,
-# which stand for the drawn wires.
+# holds the leaves' netlists and the ring. The extraction matches the two and
+# writes the netlist that the whole-circuit benches simulate, so a ring that
+# does not match stops the build.
 
 MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RING_LEAVES := nbm_source nbm_cell nbm_tapbuf
 
-layout: build/nbm_ring.gds build/nbm_ring.spice
+layout: build/extracted/nbm_ring.spice
+
+build/extracted/nbm_ring.spice: build/nbm_ring.gds build/nbm_ring.spice signoff/nbm_ring.toml
+	signoff extract signoff/nbm_ring.toml nbm_ring
 
 build/nbm_ring.gds: layout/nbm_ring.tcl
 	@mkdir -p build
@@ -56,7 +60,7 @@ build/nbm_ring.gds: layout/nbm_ring.tcl
 	@grep -E '^(cell|ring) ' build/nbm_ring.log
 
 build/nbm_ring.spice: spice/nbm_ring.spice $(RING_LEAVES:%=build/%.spice)
-	{ cat $(RING_LEAVES:%=build/%.spice); grep -v '^Cwire' spice/nbm_ring.spice; } > $@
+	cat $(RING_LEAVES:%=build/%.spice) spice/nbm_ring.spice > $@
 
 # The committed picture of the ring in doc/, rewritten on request only.
 ring-image: build/nbm_ring.gds

@@ -5,10 +5,10 @@
 * ============================================================================
 * The current is averaged over the second microsecond of a transient, because
 * a failed operating point would silently stand in for the idle state.
+* Signoff supplies nbm_ring, extracted from its layout.
 
 .include spice/nunbiasmeter.spice
 .include spice/nbm_core.spice
-.include spice/nbm_ring.spice
 .include benches/nbm_fixture.spice
 .include benches/nbm_sink.spice
 

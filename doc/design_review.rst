@@ -108,8 +108,8 @@ These cases were found by reading the plan. Each was run in its shortest form.
      - The control saturates only when the whole count exceeds 255 and ends early at the 256th cell delay. The own row logic_full_scale_end counts bench failures at codes 241 to 256 and reads 0. With the old rule put back in a scratch copy the same bench counted 53 failures there.
    * - C2
      - Only the ring's own bench would see the extracted ring, so a row-to-row delay pattern would reach INL and the whole-circuit rows unseen.
-     - Not built yet.
-     - The ring is not drawn yet. The rule is kept in the pending list: once drawn, the build extracts the ring before the models configuration runs, and the trimmed, conversion and linearity benches use that netlist and fail without it.
+     - Built.
+     - The ring is drawn by layout/nbm_ring.tcl, and nbm_ring has its layout key in the models configuration. ``make all`` extracts it with ``signoff extract`` and stops on a mismatch, and every whole-circuit bench simulates the netlist that signoff extracts from the layout. The conversion runner stops with an error when the netlist holds no nbm_ring or the schematic one, which tests/test_runner.py checks. The linearity rows wait for the model.
    * - C3
      - At 255 nA the mid word saturates, so agreement and start-up compare two codes of 255.
      - Start-up fixed; agreement not built yet.

@@ -33,7 +33,7 @@ set cell_devices {
     enable_n      sg13_lv_nmos  0.15  0.13  1  charge_enable  TAP            VSS
     switch_prev   sg13_lv_nmos  0.3   0.5   1  SRC            PREV           switch_middle
     switch_trip   sg13_lv_nmos  0.15  0.25  1  switch_middle  charge_enable  ramp
-    ramp_reset    sg13_lv_nmos  0.15  0.13  1  LAUNCH         NRST_B         ramp
+    ramp_reset    sg13_lv_nmos  0.3   0.13  1  LAUNCH         NRST_B         ramp
     clear         sg13_lv_nmos  0.3   0.13  1  VSS            NEXT           ramp
     trip          sg13_lv_nmos  0.5   0.3   2  VSS            ramp           trip
     tap_n         sg13_lv_nmos  0.15  0.13  1  VSS            trip           TAP
@@ -47,7 +47,7 @@ set cell_devices {
     cut           sg13_lv_pmos  0.15  0.13  1  load_middle    TAP            trip
     park          sg13_lv_pmos  0.15  0.13  1  trip           NRST           ARM
     tap_p         sg13_lv_pmos  0.3   0.13  1  VDD            trip           TAP
-    delay         cap_cmim      4.9   4.9   1  ramp           -              VSS
+    delay         cap_cmim      4.0   4.0   1  ramp           -              VSS
 }
 
 set tapbuf_devices {
@@ -77,16 +77,19 @@ set source_devices {
 # charge_enable that no free track parts from it lies in another part of the
 # cell, since wiring on these nodes sets the cell delay. PREV, TAP and NEXT
 # lie lowest, where the cell-to-cell wires reach them from below. NRST and
-# NRST_B lie apart from VBT, so that the release couples little charge into
-# the bias of the trip loads. In the source SRC lies just below the top row,
-# so that the cascode's risers to it stay short and apart from VBPC.
+# NRST_B lie on either side of VBT, each about 23 fF from it over the ring,
+# so that their opposite edges at the release couple opposite charges into
+# the bias of the trip loads. NRST alone beside VBT kicked it by 13 mV and
+# slowed the cells by 1% over the next four loops. In the source SRC lies
+# just below the top row, so that the cascode's risers to it stay short and
+# apart from VBPC.
 #
 # SRC has no track in the rows, where every riser of a column would cross
 # it. Each cell's SRC contact drops instead to a line of its own in the band
 # under its row.
 
-set cell_tracks   {VSS PREV TAP NEXT - ramp switch_middle reset_middle charge_enable trip enable_supply NRST_B NRST load_middle - VBT VDD}
-set tapbuf_tracks {VSS -    IN  -    - -    -            -            middle        OUT  -             NRST_B NRST -           - VBT VDD}
+set cell_tracks   {VSS PREV TAP NEXT - ramp switch_middle reset_middle charge_enable trip enable_supply NRST load_middle VBT - NRST_B VDD}
+set tapbuf_tracks {VSS -    IN  -    - -    -            -            middle        OUT  -             NRST -           VBT - NRST_B VDD}
 set source_tracks {VSS NRST NRST_B hold_middle - VBPC VBP source_drain - SRC - VDD}
 
 # Nets that run through every leaf of both rows and leave through the spine.

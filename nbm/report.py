@@ -11,6 +11,7 @@ Rows are named as in the limits, in the order of the limits file. A row that
 the run did not judge is listed as not run."""
 
 import argparse
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -54,24 +55,62 @@ def spec_rows(config):
     return rows
 
 
-def source_of(row, status):
-    """Where a figure comes from: RTL for the control's benches, else the netlist."""
+def deck_text(path, seen=None):
+    """A deck with the project files that it includes, level by level."""
+    seen = seen if seen is not None else set()
+    path = (ROOT / path).resolve()
+    if path in seen or not path.is_file():
+        return ""
+    seen.add(path)
+    text = path.read_text()
+    for include in re.findall(r"^\s*\.include\s+(\S+)", text, re.IGNORECASE | re.MULTILINE):
+        text += deck_text(include.replace("$ROOT/", ""), seen)
+    return text
+
+
+def drawn_benches(config):
+    """Each bench that simulates a drawn cell, with the cells it draws on.
+
+    A command bench names its cells. A deck holds the cells that it, or a
+    level that it includes, instantiates."""
+    data = tomllib.loads(Path(config).read_text())
+    drawn = [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+    benches = {}
+    for bench in data.get("bench", []):
+        if "cell" in bench:
+            cells = bench["cell"] if isinstance(bench["cell"], list) else [bench["cell"]]
+        else:
+            text = deck_text(bench["deck"]) if "deck" in bench else ""
+            cells = [name for name in drawn if re.search(rf"\b{name}\b", text)]
+        used = [name for name in drawn if name in cells]
+        if used:
+            benches[bench["name"]] = used
+    return benches
+
+
+def source_of(row, status, drawn=None):
+    """Where a figure comes from: RTL for the control's benches, else the
+    netlist, naming a drawn cell that its bench simulates extracted."""
     if row.get("figure", "").startswith("logic."):
         return "RTL"
     for source in ("extracted layout", "schematic", "model"):
         if source in status:
+            cells = (drawn or {}).get(row.get("figure", "").split(".")[0])
+            if source == "schematic" and cells:
+                return f"schematic, {' and '.join(cells)} extracted"
             return source
     return ""
 
 
-def markdown(rows, table, run):
+def markdown(rows, table, run, drawn=None):
     by_about = {row["Row"]: row for row in table}
     lines = [
         BEGIN,
         "",
         f"The table below was generated from the run `{run}`. Each figure is the worst",
         "over the corners and points that the row names. The Source column says whether it",
-        "comes from the schematic on transistors, the RTL or the model.",
+        "comes from the schematic on transistors, the RTL or the model, and names a drawn",
+        "block that the bench simulates as extracted from its layout.",
         "",
         "| Row | Limit | Worst | Unit | Where | Source | Status |",
         "|---|---|---|---|---|---|---|",
@@ -83,7 +122,7 @@ def markdown(rows, table, run):
             continue
         lines.append("| {} | {} | {} | {} | {} | {} | {} |".format(
             row["name"], found["Limit"], found["Worst"], found["Unit"], found["Where"],
-            source_of(row, found["Status"]), found["Status"]))
+            source_of(row, found["Status"], drawn), found["Status"]))
     lines += ["", END]
     return "\n".join(lines)
 
@@ -105,7 +144,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         table = read_table(Path(args.run) / "spec" / "table.md")
-        block = markdown(spec_rows(args.config), table, f"signoff run {args.config}")
+        block = markdown(spec_rows(args.config), table, f"signoff run {args.config}",
+                         drawn_benches(args.config))
         update(args.readme, block)
     except (ReportError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"report: error: {error}", file=sys.stderr)

@@ -9,7 +9,7 @@ fixture delivered into the pins and the pin levels.
 The deck takes the models, the corner and the cells from the sign-off header
 and netlist of the run, and overrides the supply and temperature where a
 bench needs another point (the trim runs at 27 C and 1.2 V on every process
-corner)."""
+corner). The netlist must hold the ring as extracted from its layout."""
 
 import os
 import re
@@ -22,8 +22,10 @@ from nbm import waveform
 
 ROOT = Path(__file__).resolve().parents[1]
 
-LEVELS = ["spice/nunbiasmeter.spice", "spice/nbm_core.spice", "spice/nbm_ring.spice",
+LEVELS = ["spice/nunbiasmeter.spice", "spice/nbm_core.spice",
           "benches/nbm_fixture.spice", "benches/nbm_sink.spice"]
+RING   = re.compile(r"^\s*\.subckt\s+nbm_ring\b(.*?)^\s*\.ends", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+LEAF   = re.compile(r"^\s*x\S*\s.*\bnbm_cell\s*$", re.IGNORECASE | re.MULTILINE)
 OSDI   = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 MID_WORD      = 31              # trim word at the middle of the correctable range
@@ -287,6 +289,21 @@ def run_deck(text, folder, name, needed):
     return figures
 
 
+def check_drawn_ring(netlist):
+    """Fail unless the run's netlist holds nbm_ring as extracted from its
+    layout, which is flat. The schematic ring is built of nbm_cell."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no such netlist")
+    ring = RING.search(path.read_text())
+    if ring is None:
+        raise SimulationError(f"{path}: no nbm_ring; the whole-circuit benches run on the ring "
+                              "extracted from its layout")
+    if LEAF.search(ring.group(1)):
+        raise SimulationError(f"{path}: nbm_ring is the schematic, not the ring extracted from "
+                              "its layout")
+
+
 def block_deck(path, header, netlist):
     """A block deck of the project with a run's header and cells in place of
     its title line."""
@@ -354,6 +371,7 @@ def run_conversion(conversion, folder, name, header=None, netlist=None):
     """Every figure that a conversion deck prints."""
     header = Path(header or os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = netlist or os.environ["SIGNOFF_NETLIST"]
+    check_drawn_ring(netlist)
     needed = ["i_avg", "t_start1"]
     for n in range(1, conversion.conversions + 1):
         needed += [f"code{n}", f"t_conv{n}_us"] + [f"{pin}{n}" for pin in PIN_PROBES]

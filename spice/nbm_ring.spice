@@ -3,9 +3,10 @@
 * Ring of sixteen delay cells with tap buffers
 *==============================================================================
 * Cell 0 holds the pulse during reset. Every tap net carries the next cell's
-* PREV, the previous cell's NEXT, one tap buffer and two estimated 5 fF wires.
-* One source feeds the cells in turn through SRC, an estimated 20 fF trunk.
-* VBP and VBPC set the source alone, and VBT biases the cells' trip loads.
+* PREV, the previous cell's NEXT and one tap buffer. One source feeds the
+* cells in turn through SRC. VBP and VBPC set the source alone, and VBT
+* biases the cells' trip loads. The ring is drawn by layout/nbm_ring.tcl,
+* and the benches simulate its extracted netlist, which holds the wiring.
 
 .subckt nbm_ring VDD VSS VBP VBPC VBT NRST T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 
@@ -13,7 +14,6 @@
 * Shared source
 *------------------------------------------------------------------------------
 Xsource VDD VSS VBP VBPC NRST source nrst_b nbm_source
-Cwire_source source VSS 20f
 
 *------------------------------------------------------------------------------
 * Bias decoupling
@@ -66,41 +66,5 @@ Xbuffer12 VDD VSS tap12 T12 nbm_tapbuf
 Xbuffer13 VDD VSS tap13 T13 nbm_tapbuf
 Xbuffer14 VDD VSS tap14 T14 nbm_tapbuf
 Xbuffer15 VDD VSS tap15 T15 nbm_tapbuf
-
-*------------------------------------------------------------------------------
-* Estimated wire loads, 5 fF on each cell-to-cell wire
-*------------------------------------------------------------------------------
-Cwire0_next  tap0  VSS 5f
-Cwire0_prev  tap0  VSS 5f
-Cwire1_next  tap1  VSS 5f
-Cwire1_prev  tap1  VSS 5f
-Cwire2_next  tap2  VSS 5f
-Cwire2_prev  tap2  VSS 5f
-Cwire3_next  tap3  VSS 5f
-Cwire3_prev  tap3  VSS 5f
-Cwire4_next  tap4  VSS 5f
-Cwire4_prev  tap4  VSS 5f
-Cwire5_next  tap5  VSS 5f
-Cwire5_prev  tap5  VSS 5f
-Cwire6_next  tap6  VSS 5f
-Cwire6_prev  tap6  VSS 5f
-Cwire7_next  tap7  VSS 5f
-Cwire7_prev  tap7  VSS 5f
-Cwire8_next  tap8  VSS 5f
-Cwire8_prev  tap8  VSS 5f
-Cwire9_next  tap9  VSS 5f
-Cwire9_prev  tap9  VSS 5f
-Cwire10_next tap10 VSS 5f
-Cwire10_prev tap10 VSS 5f
-Cwire11_next tap11 VSS 5f
-Cwire11_prev tap11 VSS 5f
-Cwire12_next tap12 VSS 5f
-Cwire12_prev tap12 VSS 5f
-Cwire13_next tap13 VSS 5f
-Cwire13_prev tap13 VSS 5f
-Cwire14_next tap14 VSS 5f
-Cwire14_prev tap14 VSS 5f
-Cwire15_next tap15 VSS 5f
-Cwire15_prev tap15 VSS 5f
 
 .ends nbm_ring

@@ -58,3 +58,22 @@ def test_update_replaces_only_the_block(tmp_path):
     readme.write_text(f"head\n{report.BEGIN}\nold\n{report.END}\ntail\n")
     report.update(readme, f"{report.BEGIN}\nnew\n{report.END}")
     assert readme.read_text() == f"head\n{report.BEGIN}\nnew\n{report.END}\ntail\n"
+
+
+def test_rows_of_benches_on_the_drawn_ring_say_so():
+    table = report.read_table(CASES / "report_table.md")
+    drawn = report.drawn_benches(CONFIG)
+    block = report.markdown(report.spec_rows(CONFIG), table, "signoff run x", drawn)
+    sources = {line.split("|")[1].strip(): line.split("|")[6].strip()
+               for line in block.splitlines() if line.startswith("| ")}
+    assert sources["function_typical"] == "schematic, nbm_ring extracted"
+    assert sources["conversion_time"] == "schematic, nbm_ring extracted"
+    assert report.source_of({"figure": "tl_loop.phase_margin_deg"}, "met on the schematic",
+                            drawn) == "schematic"
+
+
+def test_only_benches_that_hold_a_drawn_cell_are_named():
+    drawn = report.drawn_benches(CONFIG)
+    assert drawn["trimmed"] == ["nbm_ring"]
+    assert drawn["standby"] == ["nbm_ring"]
+    assert "tl_loop" not in drawn and "mismatch" not in drawn

@@ -148,6 +148,15 @@ def test_bench_without_its_environment_exits_non_zero(monkeypatch, capsys):
 # Retry after a too-small time step
 # ----------------------------------------------------------------------------
 
+EXTRACTED = (".subckt nbm_ring VDD VSS VBP VBPC VBT NRST T0\n"
+             "X0 tap0 trip VSS VSS sg13_lv_nmos w=0.15u l=0.13u\n"
+             "C0 tap0 VSS 1.2e-15\n"
+             ".ends\n")
+SCHEMATIC = (".subckt nbm_ring VDD VSS VBP VBPC VBT NRST T0\n"
+             "Xcell0  VDD VSS VBT source NRST nrst_b VDD VSS tap15 tap1  tap0  nbm_cell\n"
+             ".ends\n")
+
+
 def fake_ngspice(monkeypatch, tmp_path, logs):
     """run_deck that writes the next log and fails unless it holds figures."""
     steps = []
@@ -165,6 +174,7 @@ def fake_ngspice(monkeypatch, tmp_path, logs):
 
     monkeypatch.setattr(runner, "run_deck", run_deck)
     (tmp_path / "header.spice").write_text(HEADER)
+    (tmp_path / "cells.spice").write_text(EXTRACTED)
     return steps
 
 
@@ -176,7 +186,7 @@ def test_too_small_a_step_is_repeated_with_a_smaller_one(monkeypatch, tmp_path):
     logs = ["doAnalyses: TRAN:  Timestep too small", CONVERSION_LOG]
     steps = fake_ngspice(monkeypatch, tmp_path, logs)
     result = runner.convert(runner.Conversion(128e-9, 18, 1.2, 27), tmp_path, "run",
-                            header=tmp_path / "header.spice", netlist="cells.spice")
+                            header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice")
     assert [r.code for r in result.readings] == [135]
     assert result.supply_current == pytest.approx(1e-5)
     assert steps == [2e-9, 2e-9]
@@ -186,7 +196,7 @@ def test_too_small_a_step_is_repeated_with_a_smaller_one(monkeypatch, tmp_path):
 def test_reading_is_scored_against_the_delivered_currents(monkeypatch, tmp_path):
     fake_ngspice(monkeypatch, tmp_path, [CONVERSION_LOG])
     reading = runner.convert(runner.Conversion(128e-9, 18, 1.2, 27), tmp_path, "run",
-                             header=tmp_path / "header.spice", netlist="cells.spice").readings[0]
+                             header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice").readings[0]
     assert reading.ideal == pytest.approx(125.0)
     assert reading.error == pytest.approx(10.0)
     assert (reading.v_ix, reading.v_iref) == (0.6, 0.5)
@@ -196,14 +206,14 @@ def test_a_conversion_without_its_pin_currents_fails(monkeypatch, tmp_path):
     fake_ngspice(monkeypatch, tmp_path, [CONVERSION_LOG.replace("iref1", "other")])
     with pytest.raises(runner.SimulationError):
         runner.convert(runner.Conversion(128e-9, 18, 1.2, 27), tmp_path, "run",
-                       header=tmp_path / "header.spice", netlist="cells.spice")
+                       header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice")
 
 
 def test_other_failures_are_not_repeated(monkeypatch, tmp_path):
     steps = fake_ngspice(monkeypatch, tmp_path, ["Error: unknown subckt"])
     with pytest.raises(runner.SimulationError):
         runner.convert(runner.Conversion(128e-9, 18, 1.2, 27), tmp_path, "run",
-                       header=tmp_path / "header.spice", netlist="cells.spice")
+                       header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice")
     assert steps == [2e-9]
 
 
@@ -211,7 +221,7 @@ def test_repeated_too_small_steps_fail_in_the_end(monkeypatch, tmp_path):
     steps = fake_ngspice(monkeypatch, tmp_path, ["Timestep too small"] * 4)
     with pytest.raises(runner.SimulationError):
         runner.convert(runner.Conversion(128e-9, 18, 1.2, 27), tmp_path, "run",
-                       header=tmp_path / "header.spice", netlist="cells.spice")
+                       header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice")
     assert steps == [2e-9, 2e-9, 1.5e-9, 1e-9]
 
 
@@ -220,7 +230,7 @@ def test_a_failed_operating_point_is_repeated_from_a_supply_ramp(monkeypatch, tm
             "doAnalyses: OP:  Timestep too small", CONVERSION_LOG]
     steps = fake_ngspice(monkeypatch, tmp_path, logs)
     result = runner.convert(runner.Conversion(16e-9, 0, 1.08, 0), tmp_path, "run",
-                            header=tmp_path / "header.spice", netlist="cells.spice")
+                            header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice")
     assert result.ramp_start
     assert steps == [2e-9, 2e-9]
     assert "pwl(0 0" in (tmp_path / "deck.sp").read_text()
@@ -231,11 +241,37 @@ def test_a_ramp_start_that_fails_its_operating_point_fails(monkeypatch, tmp_path
     fake_ngspice(monkeypatch, tmp_path, [failed, failed])
     with pytest.raises(runner.SimulationError):
         runner.convert(runner.Conversion(16e-9, 0, 1.08, 0), tmp_path, "run",
-                       header=tmp_path / "header.spice", netlist="cells.spice")
+                       header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice")
 
 
 def test_a_settled_start_is_not_a_ramp_start(monkeypatch, tmp_path):
     fake_ngspice(monkeypatch, tmp_path, [CONVERSION_LOG])
     result = runner.convert(runner.Conversion(128e-9, 18, 1.2, 27), tmp_path, "run",
-                            header=tmp_path / "header.spice", netlist="cells.spice")
+                            header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice")
     assert not result.ramp_start
+
+
+# ----------------------------------------------------------------------------
+# Drawn ring
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("netlist", [SCHEMATIC, EXTRACTED.replace("nbm_ring", "nbm_core"), None])
+def test_a_conversion_without_the_extracted_ring_fails(monkeypatch, tmp_path, netlist):
+    steps = fake_ngspice(monkeypatch, tmp_path, [CONVERSION_LOG])
+    cells = tmp_path / "cells.spice"
+    if netlist is None:
+        cells.unlink()
+    else:
+        cells.write_text(netlist)
+    with pytest.raises(runner.SimulationError):
+        runner.convert(runner.Conversion(128e-9, 18, 1.2, 27), tmp_path, "run",
+                       header=tmp_path / "header.spice", netlist=cells)
+    assert steps == []
+
+
+def test_the_ring_is_taken_from_the_netlist_alone(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, tmp_path, [CONVERSION_LOG])
+    runner.convert(runner.Conversion(128e-9, 18, 1.2, 27), tmp_path, "run",
+                   header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice")
+    deck = (tmp_path / "deck.sp").read_text()
+    assert ".subckt nbm_ring" not in deck.lower()

@@ -41,10 +41,10 @@ C {lab_pin.sym} 80 350 0 0 {name=l6 lab=charge_enable}
 C {lab_pin.sym} 120 380 0 0 {name=l7 lab=ramp}
 C {lab_pin.sym} 120 350 0 0 {name=l8 lab=VSS}
 T {small channel on the ramp, L 0.25u for slow headroom} 150 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=Cdelay model=cap_cmim w=4.9e-6 l=4.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=Cdelay model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 570 0 0 {name=l9 lab=ramp}
 C {lab_pin.sym} 100 630 0 0 {name=l10 lab=VSS}
-T {37 fF, the unit of the neuron's CN; CD about 40 fF with the node's devices} 150 590 0 0 0.2 0.2 {}
+T {27 fF; with the drawn wiring (6.3 fF on the ramp, 28 fF on each tap) the cell delay is that of the former 4.9 um unit} 150 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 850 0 0 {name=Mclear l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -53,14 +53,14 @@ C {lab_pin.sym} 80 850 0 0 {name=l12 lab=NEXT}
 C {lab_pin.sym} 120 880 0 0 {name=l13 lab=VSS}
 C {lab_pin.sym} 120 850 0 0 {name=l14 lab=VSS}
 T {clears the ramp once the next cell fires} 150 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1100 0 0 {name=Mramp_reset l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1100 0 0 {name=Mramp_reset l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 120 1070 0 0 {name=l15 lab=ramp}
 C {lab_pin.sym} 80 1100 0 0 {name=l16 lab=NRST_B}
 C {lab_pin.sym} 120 1130 0 0 {name=l17 lab=LAUNCH}
 C {lab_pin.sym} 120 1100 0 0 {name=l18 lab=VSS}
-T {ramp to LAUNCH in reset} 150 1090 0 0 0.2 0.2 {}
+T {ramp to LAUNCH in reset; sized as Mclear, so that its release leaves the ramp where Mclear leaves it in later loops} 150 1090 0 0 0.2 0.2 {}
 T {Trip stage} 500 -80 0 0 0.3 0.3 {}
 T {The static trip point is the ramp at which Mtrip takes the load current, a VSS-referred level.
 Once TAP rises, Mcut opens the load, so the trip node falls regeneratively and a fired cell draws no current.} 500 -40 0 0 0.2 0.2 {}

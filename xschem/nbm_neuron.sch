@@ -20,7 +20,7 @@ T {Ramp capacitor and reset} 0 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 100 100 0 0 {name=Cneuron model=cap_cmim w=4.9e-6 l=4.9e-6 m=11 spiceprefix=X}
 C {lab_pin.sym} 100 70 0 0 {name=l1 lab=IY}
 C {lab_pin.sym} 100 130 0 0 {name=l2 lab=VSS}
-T {11 cell units; with Cfeedback and the node's devices CN/CD = 10.6; m shares one draw of 0.2% sigma} 150 90 0 0 0.2 0.2 {}
+T {11 units of 4.9 um, set against the drawn cell's delay with its wiring; m shares one draw of 0.2% sigma} 150 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 350 0 0 {name=Mreset l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}

@@ -49,11 +49,13 @@ Xdnrst vdd_rest nrst_in nrst bench_driver
 *------------------------------------------------------------------------------
 * Cell 0 is parked fired in reset and the pulse runs round the four cells.
 * Cell 2 is the cell under test, read in the second and third loops. Every
-* tap carries two estimated 5 fF wires and a tap buffer, and SRC carries the
-* estimated 20 fF trunk of the ring.
+* tap carries a tap buffer and the 28 fF of wiring of a drawn tap net, and
+* SRC the 43 fF of the drawn SRC line, as extracted. The ramp's 6.3 fF of
+* drawn wiring lies inside the cell and is left out, so tD here runs short
+* of the drawn cell's.
 
 Xsource vdd_source 0 vbp vbpc nrst src nrst_b nbm_source
-Csrc    src 0 20f
+Csrc    src 0 43f
 *       VDD      VSS VBT SRC NRST NRST_B LAUNCH   ARM      PREV NEXT TAP
 X0      vdd_rest 0   vbt src nrst nrst_b vdd_rest 0        tap3 tap1 tap0 nbm_cell
 X1      vdd_rest 0   vbt src nrst nrst_b 0        vdd_rest tap0 tap  tap1 nbm_cell
@@ -63,10 +65,10 @@ Xbuf0   vdd_rest 0 tap0 out0 nbm_tapbuf
 Xbuf1   vdd_rest 0 tap1 out1 nbm_tapbuf
 Xbuf2   vdd_rest 0 tap  out2 nbm_tapbuf
 Xbuf3   vdd_rest 0 tap3 out3 nbm_tapbuf
-Cwire0  tap0 0 10f
-Cwire1  tap1 0 10f
-Cwire2  tap  0 10f
-Cwire3  tap3 0 10f
+Cwire0  tap0 0 28f
+Cwire1  tap1 0 28f
+Cwire2  tap  0 28f
+Cwire3  tap3 0 28f
 
 *------------------------------------------------------------------------------
 * Slow-ramp cell for the static trip point

@@ -4,7 +4,7 @@
 * Ring delay over a full-scale run of sixteen loops
 *==============================================================================
 
-.include $ROOT/spice/nbm_ring.spice
+* Signoff supplies nbm_ring, extracted from its layout with its wiring.
 
 *------------------------------------------------------------------------------
 * Digital driver, two kit inverters
@@ -22,8 +22,8 @@ XMn2 OUT mid 0   0   sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps
 *------------------------------------------------------------------------------
 * The bias lines come from nbm_bias at the nominal word 27, fed by an ideal
 * 100 nA in place of the loop's IREF copy, so the ring loads the same lines
-* as in the macro. Each tap output carries one logic input (3 fF) and an
-* estimated 20 fF wire.
+* as in the macro. Each tap output carries one logic input (3 fF), since
+* its wire is drawn.
 
 Vsupply  supply   0        {vdd}
 Rsupply  supply   vdd_ring 1
@@ -33,22 +33,22 @@ Vnrst    nrst_in  0 PWL(0 0 50n 0 50.1n {vdd})
 Xdnrst   vdd_ring nrst_in nrst bench_driver
 
 Xring    vdd_ring 0 vbp vbpc vbt nrst t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 nbm_ring
-Ctap0  t0  0 23f
-Ctap1  t1  0 23f
-Ctap2  t2  0 23f
-Ctap3  t3  0 23f
-Ctap4  t4  0 23f
-Ctap5  t5  0 23f
-Ctap6  t6  0 23f
-Ctap7  t7  0 23f
-Ctap8  t8  0 23f
-Ctap9  t9  0 23f
-Ctap10 t10 0 23f
-Ctap11 t11 0 23f
-Ctap12 t12 0 23f
-Ctap13 t13 0 23f
-Ctap14 t14 0 23f
-Ctap15 t15 0 23f
+Ctap0  t0  0 3f
+Ctap1  t1  0 3f
+Ctap2  t2  0 3f
+Ctap3  t3  0 3f
+Ctap4  t4  0 3f
+Ctap5  t5  0 3f
+Ctap6  t6  0 3f
+Ctap7  t7  0 3f
+Ctap8  t8  0 3f
+Ctap9  t9  0 3f
+Ctap10 t10 0 3f
+Ctap11 t11 0 3f
+Ctap12 t12 0 3f
+Ctap13 t13 0 3f
+Ctap14 t14 0 3f
+Ctap15 t15 0 3f
 
 * A charge tolerance of 0.1 fC, against the default 10 fC, keeps the time step
 * small through a cell's decision. With the default, ngspice takes 1 ns steps

@@ -14,7 +14,7 @@ Each leaf is drawn from its device table with the schematic's sizes (w, l, ng), 
 
 | Leaf | Size (um) | Content |
 |---|---|---|
-| nbm_cell | 18.62 x 14.57 | 10 NMOS, 7 PMOS, a 4.9 x 4.9 um cap_cmim over the ramp devices in the middle, LAUNCH tied to VSS and ARM to VDD |
+| nbm_cell | 18.62 x 14.57 | 10 NMOS, 7 PMOS, a 4.0 x 4.0 um cap_cmim over the ramp devices in the middle, LAUNCH tied to VSS and ARM to VDD |
 | nbm_cell_first | 18.62 x 14.57 | cell 0, with LAUNCH tied to VDD and ARM to VSS |
 | nbm_tapbuf | 5.46 x 14.57 | 2 NMOS, 2 PMOS, output raised to Metal5 at its right end |
 | nbm_dummy_cell, nbm_dummy_tapbuf | as the cell and the buffer | the same devices with every NMOS shorted to VSS and every PMOS to VDD, and a shorted cap_cmim |
@@ -38,7 +38,7 @@ Each cell's TAP rises from two band tracks under its row. The forward wire runs 
 
 Each tap output leaves its buffer on Metal5, meets the middle line between the rows, turns by 1 um and rises to the top edge. The first row's outputs turn back on themselves at the middle line, so all 16 output wires have the same length.
 
-VDD, VSS, NRST and VBT run along both rows as Metal3 trunks to the spine, on the same tracks in the cells and the buffers. NRST_B runs along both rows on a track of its own and reaches the source's reset inverter through one Metal4 line in the buffer column shared by cells 2 and 12. The tie-offs of LAUNCH and ARM are drawn inside each cell, on the VDD and VSS tracks.
+VDD, VSS, NRST and VBT run along both rows as Metal3 trunks to the spine, on the same tracks in the cells and the buffers. NRST_B runs along both rows on a track of its own and reaches the source's reset inverter through one Metal4 line in the buffer column shared by cells 2 and 12. NRST lies two tracks below VBT and NRST_B two tracks above it, so that the opposite edges of the two release lines couple nearly equal and opposite charges into VBT. The failure note "Ring: the drawn release line kicked the trip-load bias" gives the reason and the figures. The tie-offs of LAUNCH and ARM are drawn inside each cell, on the VDD and VSS tracks.
 
 SRC has no track in the cell's channel, where the risers of every column would cross it. Each cell's SRC contact drops on Metal2 to a Metal3 line in the band under its row, four tracks below the backward wires. The source's SRC reaches the lines of both rows through one Metal4 line in the same buffer column as NRST_B.
 
@@ -54,36 +54,37 @@ The table below gives the sign-off of `signoff run -j 2 signoff/nbm_ring.toml`, 
 |---|---|
 | drc | no violation in the kit's KLayout decks (antenna and density rules not run) |
 | lvs | 361 devices and 22 ports match |
-| ring_dnl, typical | 0.0319 LSB, limit 0.75 |
-| ring_dnl, slow | 0.0215 LSB |
-| ring_dnl, fast | 0.0372 LSB |
-| fault ring_half_cap | caught by lvs, cap_cmim area 12.005 um² in the layout against 24.01 um² |
+| ring_dnl, typical | 0.0315 LSB, limit 0.75 |
+| ring_dnl, slow | 0.0234 LSB |
+| ring_dnl, fast | 0.0426 LSB |
+| fault ring_half_cap | caught by lvs, cap_cmim area 8 um² in the layout against 16 um² |
 | last line | SIGNOFF PASS |
 
 The same run's ring bench gives the mean cell delay, the shortest and longest of the 31 delays, the first delay after the release and the loop period below, on the extracted ring.
 
 | Corner | Mean delay (ns) | Shortest (ns) | Longest (ns) | First delay (ns) | Period (ns) |
 |---|---|---|---|---|---|
-| typical | 23.60 | 22.84 | 24.14 | 27.60 | 380.1 |
-| slow | 28.62 | 28.00 | 29.14 | 37.13 | 459.9 |
-| fast | 18.49 | 17.81 | 18.89 | 22.76 | 296.9 |
+| typical | 18.22 | 17.65 | 18.58 | 21.71 | 292.4 |
+| slow | 21.71 | 21.21 | 22.07 | 28.67 | 347.9 |
+| fast | 14.59 | 13.97 | 15.11 | 18.83 | 232.8 |
 
-The first delay runs from the release line to the second tap output and so holds the release driver and one tap buffer, which the tap-to-tap delays do not. It is left out of the mean. The second loop runs 1.4% longer than the first at typical (23.76 against 23.42 ns), 0.9% at slow and 0.7% at fast. At every corner cells 2 and 10, the third cells of the rows, are the shortest, 0.3 to 0.8 ns below the mean at typical, cells 3 and 11 come next, and cell 0 in the second loop is the longest. The cause of this pattern was not traced.
+The first delay runs from the release line to the second tap output and so holds the release driver and one tap buffer, which the tap-to-tap delays do not. It is left out of the mean. The second loop's mean delay is 0.58% above the first's at typical (18.27 against 18.17 ns), 0.27% at slow and 0.62% below it at fast. Cell 10, the third cell of the second row, is the shortest at every corner. At slow the ring bench's operating point converged only through ngspice's transient fallback, which the run notes.
 
-The wiring capacitance of each net, summed from the capacitors of build/extracted/nbm_ring.spice written by `signoff extract signoff/nbm_ring.toml nbm_ring`, is given below against the schematic's estimates. The extraction holds 1346 fF of wiring in all.
+The wiring capacitance of each net, summed from the capacitors of build/extracted/nbm_ring.spice written by `signoff extract signoff/nbm_ring.toml nbm_ring`, is given below. The extraction holds 1290 fF of wiring in all.
 
-| Net | Extracted wiring (fF) | Schematic estimate (fF) |
-|---|---|---|
-| ramp, each cell | 6.53 to 6.72 | none |
-| trip, each cell | 6.45 to 6.68 | none |
-| charge_enable, each cell | 4.71 to 4.73 | none |
-| tap, each cell | 28.18 to 29.31 | 10 |
-| SRC | 42.97 | 20 |
-| NRST_B | 203.6 | none |
-| T0 to T7 | 5.40 to 5.95 | none |
-| T8 to T15 | 6.42 to 6.99 | none |
+| Net | Extracted wiring (fF) |
+|---|---|
+| ramp, each cell | 6.34 to 6.52 |
+| trip, each cell | 6.41 to 6.61 |
+| charge_enable, each cell | 4.70 to 4.72 |
+| tap, each cell | 28.02 to 29.45 |
+| SRC | 42.95 |
+| NRST_B | 206.0 |
+| VBT | 120.3, of which 24.5 from NRST and 22.8 from NRST_B |
+| T0 to T7 | 5.44 to 6.02 |
+| T8 to T15 | 6.43 to 7.01 |
 
-Of each ramp's wiring 0.68 fF goes to its own trip node. The ramp wiring adds about 16% to the 39.7 fF of the cell's cap_cmim. The mean cell delay on the extracted ring is 23.60 ns at typical, against 18.32 ns in the sixteenth loop of the schematic ring design bench at typical that the failure note "Ring: the release kicked the waiting cells' ramps" gives. That bench loads each tap output with 23 fF and each tap net with its 10 fF estimate. The share of the tap wiring, the ramp wiring and the drawn junctions in the difference was not measured. The models configuration still simulates the schematic ring, as signoff/pending lists.
+Of each ramp's wiring 0.67 fF goes to its own trip node. The ramp wiring adds about 23% to the 27.0 fF of the cell's 4.0 um cap_cmim. With the earlier 4.9 um capacitor the extracted ring's mean cell delay was 23.60 ns at typical against 18.32 ns for the schematic ring with estimated wire loads, so the capacitor was cut until the drawn cell's delay matched, as the failure note "Ring: the drawn release line kicked the trip-load bias" records. The whole-circuit benches simulate this extracted netlist.
 
 ## 6 Changing the cell
 
@@ -99,7 +100,7 @@ The pin positions, the fold, the dummies and the buffers follow from the new cel
 
 ## 7 Run times
 
-The table below gives the time of each step on this machine, measured with the shell's time and, for the ring bench, ngspice's own count of elapsed time. Other work shared the machine, and two runs of the whole sign-off took 270 and 285 s.
+The table below gives the time of each step on this machine, measured with the shell's time and, for the ring bench, ngspice's own count of elapsed time, on the ring drawn with the earlier 4.9 um capacitor. Other work shared the machine, and two runs of the whole sign-off took 270 and 285 s. The present ring was not timed on a quiet machine.
 
 | Step | Command | Time (s) |
 |---|---|---|
