@@ -2,9 +2,9 @@
 # mismatch.py
 # Untrimmed gain error of one mismatch sample
 # ============================================================================
-# The loop, the neuron and one delay cell with its bias path are simulated
-# apart, each with the sample's mismatch, and combined through the gain
-# equation at 128 nA and the nominal word:
+# The loop, the neuron and one cell of the extracted ring with its bias path
+# are simulated apart, each with the sample's mismatch, and combined through
+# the gain equation at 128 nA and the nominal word:
 #   code = TN / tD,  TN = tn(78.125 nA) / loop_ratio
 # where loop_ratio = IX IY / IREF^2 scales the neuron's current.
 

@@ -1,7 +1,7 @@
 * cell_td: one delay cell's delay on its bias path, for the mismatch run
 *==============================================================================
 * cell_td.sp
-* One delay cell's delay on its bias path, for mismatch runs
+* One cell's delay in the drawn ring on its bias path, for mismatch runs
 *==============================================================================
 
 *------------------------------------------------------------------------------
@@ -36,27 +36,30 @@ Vnrst    nrst_in 0 PWL(0 0 2u 0 2.0001u {vdd})
 Xdnrst   vdd_ring nrst_in nrst bench_driver
 
 *------------------------------------------------------------------------------
-* Bias array, shared source and a chain of four cells
+* Bias array and the drawn ring
 *------------------------------------------------------------------------------
-* Cell 2 is the cell under test. Cell 0 is held fired in reset, cell 1 starts
-* at the release, and cell 3 takes the source from cell 2, as in the ring.
+* Signoff supplies nbm_ring, extracted from its layout with its wiring and
+* decoupling. Cell 2 is the cell under test, read between the tap outputs of
+* cells 1 and 2 in the first loop. Each tap output carries one logic input.
 
 Xbias    vdd_ring 0 en trim0 trim1 trim2 trim3 trim4 trim5 irefc vbp vbpc vbt nbm_bias
-XCvbp    vbp  vdd_ring cap_cmim w=16e-6 l=20.5e-6 m=1
-XCvbpc   vbpc vdd_ring cap_cmim w=16e-6 l=20.5e-6 m=1
-XCvbt    vbt  vdd_ring cap_cmim w=16e-6 l=20.5e-6 m=1
-Xsource  vdd_ring 0 vbp vbpc nrst src nrst_b nbm_source
-Csrc     src  0 20f
-X0       vdd_ring 0 vbt src nrst nrst_b vdd_ring 0        tap3 tap1 tap0 nbm_cell
-X1       vdd_ring 0 vbt src nrst nrst_b 0        vdd_ring tap0 tap  tap1 nbm_cell
-X2       vdd_ring 0 vbt src nrst nrst_b 0        vdd_ring tap1 tap3 tap  nbm_cell
-X3       vdd_ring 0 vbt src nrst nrst_b 0        vdd_ring tap  tap0 tap3 nbm_cell
-Xbuf1    vdd_ring 0 tap1 out1 nbm_tapbuf
-Xbuf2    vdd_ring 0 tap  out2 nbm_tapbuf
-Xbuf3    vdd_ring 0 tap3 out3 nbm_tapbuf
-Cwire1   tap1 0 10f
-Cwire2   tap  0 10f
-Cwire3   tap3 0 10f
+Xring    vdd_ring 0 vbp vbpc vbt nrst t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 nbm_ring
+Clogic0  t0  0 3f
+Clogic1  t1  0 3f
+Clogic2  t2  0 3f
+Clogic3  t3  0 3f
+Clogic4  t4  0 3f
+Clogic5  t5  0 3f
+Clogic6  t6  0 3f
+Clogic7  t7  0 3f
+Clogic8  t8  0 3f
+Clogic9  t9  0 3f
+Clogic10 t10 0 3f
+Clogic11 t11 0 3f
+Clogic12 t12 0 3f
+Clogic13 t13 0 3f
+Clogic14 t14 0 3f
+Clogic15 t15 0 3f
 
 .options method=gear reltol=1e-4 chgtol=1e-16
 
@@ -66,13 +69,13 @@ Cwire3   tap3 0 10f
 * The array settles for 2 us in reset before the release.
 
 .control
-save v(tap) v(tap1) v(supply)
+save v(t1) v(t2) v(supply)
 tran 10p 2.1u 0 2n
 meas tran supply_v avg v(supply) from=10n to=20n
 let half = supply_v / 2
-meas tran t_tap1 when v(tap1)=$&half rise=1
-meas tran t_tap  when v(tap)=$&half rise=1
-let td_ns = (t_tap - t_tap1) * 1e9
+meas tran t_tap1 when v(t1)=$&half rise=1
+meas tran t_tap2 when v(t2)=$&half rise=1
+let td_ns = (t_tap2 - t_tap1) * 1e9
 echo "td_ns = $&td_ns"
 quit
 .endc
