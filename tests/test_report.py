@@ -76,4 +76,5 @@ def test_only_benches_that_hold_a_drawn_cell_are_named():
     drawn = report.drawn_benches(CONFIG)
     assert drawn["trimmed"] == ["nbm_ring"]
     assert drawn["standby"] == ["nbm_ring"]
-    assert "tl_loop" not in drawn and "mismatch" not in drawn
+    assert drawn["mismatch"] == ["nbm_ring"]
+    assert "tl_loop" not in drawn and "cell_ratio" not in drawn

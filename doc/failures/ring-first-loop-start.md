@@ -20,4 +20,4 @@ A copy of the ring bench, run for 0.75 us in ngspice outside the sign-off tool o
 
 ## 3 Fix
 
-Mramp_reset is now 0.3 um wide, the size of Mclear, in the schematic and the layout. A wider device gave no further gain and a slower cell, so the rest of the change has another cause, which the schematic ring shows as well.
+Mramp_reset is now 0.3 um wide, the size of Mclear, in the schematic and the layout. A wider device gave no further gain and a slower cell, so the rest of the change has another cause, which the schematic ring shows as well. The whole-circuit function bench at typical, run with `signoff sim signoff/nunbiasmeter.toml function --corner typical` on the extracted ring, then gave a change of 0.76% and a code of 132 at 128 nA and the mid word.

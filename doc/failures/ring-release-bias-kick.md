@@ -17,4 +17,4 @@ Two effects add up. The drawn wiring loads each cell, 6.5 fF on the ramp, 28 to 
 
 ## 3 Fix
 
-The layout script now lays NRST below VBT and NRST_B above it, with one track between each and VBT. The extraction gives 24.5 fF from NRST and 22.8 fF from NRST_B, so the opposite edges of the two lines at the release leave a net charge of 1.7 fF times the supply on VBT, against 14 fF before. Another free track between NRST and VBT alone had cut the coupling by a quarter only, because the release lines run beside VBT over the whole ring. The cell's cap_cmim is now 4.0 by 4.0 um, 27 fF, in the schematic and the layout, so that the drawn cell with its wiring keeps the schematic ring's cell delay. The ring bench copy then gives 18.221 ns a cell in the first loop and 18.249 ns in the sixth, +0.15%, with VBT within 1.2 mV of its settled level.
+The layout script now lays NRST below VBT and NRST_B above it, with one track between each and VBT. The extraction gives 24.5 fF from NRST and 22.8 fF from NRST_B, so the opposite edges of the two lines at the release leave a net charge of 1.7 fF times the supply on VBT, against 14 fF before. Another free track between NRST and VBT alone had cut the coupling by a quarter only, because the release lines run beside VBT over the whole ring. The cell's cap_cmim is now 4.0 by 4.0 um, 27 fF, in the schematic and the layout, so that the drawn cell with its wiring keeps the schematic ring's cell delay. The ring bench copy then gives 18.221 ns a cell in the first whole loop from tap 0 and 18.249 ns in the sixth, +0.15%, with VBT within 1.2 mV of its settled level. The whole-circuit function bench at typical then gave a code of 133 at 128 nA and the mid word, against 132 on the schematic ring, and the first loop still ran fast, as the failure note "Ring: the first loop after the release ran fast on the drawn ring" records.
