@@ -20,10 +20,10 @@ def body():
     folder, vdd, temp = runner.bench_point()
     ix = runner.spice_number(os.environ["SIGNOFF_IX"])
     deltas = []
-    for word in WORDS:
-        conversion = runner.Conversion(ix, word, vdd, temp, conversions=2, startup=True)
-        codes = [reading.code for reading in
-                 runner.convert(conversion, folder / f"word{word}", f"word{word}").readings]
+    jobs = [(runner.Conversion(ix, word, vdd, temp, conversions=2, startup=True), folder / f"word{word}",
+             f"word{word}") for word in WORDS]
+    for word, result in zip(WORDS, runner.convert_all(jobs)):
+        codes = [reading.code for reading in result.readings]
         print(f"first_code_w{word} = {codes[0]}")
         print(f"second_code_w{word} = {codes[1]}")
         deltas.append(abs(codes[0] - codes[1]))

@@ -22,17 +22,24 @@ ENDS     = (1.08, 1.32)
 def body():
     folder, vdd, temp = runner.bench_point()
 
-    def code(name, **settings):
+    # Every conversion at once, in the order clean, phases, supply ends
+    points = [("clean", {})]
+    points += [(f"phase{k}", {"ripple": RIPPLE, "ripple_phase": k / PHASES}) for k in range(PHASES)]
+    points += [(f"vdd{end * 100:.0f}", {"vdd": end}) for end in ENDS]
+    jobs = []
+    for name, settings in points:
+        settings = dict(settings)
         conversion = runner.Conversion(IX, runner.MID_WORD, settings.pop("vdd", vdd), temp, **settings)
-        reading = runner.convert(conversion, folder / name, name).readings[0]
+        jobs.append((conversion, folder / name, name))
+    codes = {}
+    for (name, _), result in zip(points, runner.convert_all(jobs)):
+        reading = result.readings[0]
+        codes[name] = reading.code
         print(f"code_{name} = {reading.code}")
         print(f"ideal_{name} = {reading.ideal:.3f}")
-        return reading.code
 
-    clean = code("clean")
-    shifts = [abs(code(f"phase{k}", ripple=RIPPLE, ripple_phase=k / PHASES) - clean)
-              for k in range(PHASES)]
-    low, high = (code(f"vdd{end * 100:.0f}", vdd=end) for end in ENDS)
+    shifts = [abs(codes[f"phase{k}"] - codes["clean"]) for k in range(PHASES)]
+    low, high = (codes[f"vdd{end * 100:.0f}"] for end in ENDS)
     print(f"ripple_shift_lsb = {max(shifts)}")
     print(f"vdd_shift_lsb = {abs(high - low)}")
 

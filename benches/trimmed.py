@@ -34,10 +34,10 @@ def body():
     print(f"die_gain = {result.gain:.4f}")
 
     # Code error
-    for current in CURRENTS:
-        name = f"check_{current}nA"
-        reading = runner.convert(runner.Conversion(current * 1e-9, result.word, vdd, temp),
-                                 folder / name, name).readings[0]
+    jobs = [(runner.Conversion(current * 1e-9, result.word, vdd, temp), folder / f"check_{current}nA",
+             f"check_{current}nA") for current in CURRENTS]
+    for current, checked in zip(CURRENTS, runner.convert_all(jobs)):
+        reading = checked.readings[0]
         print(f"code_{current} = {reading.code}")
         print(f"ideal_{current} = {reading.ideal:.3f}")
         print(f"error_{current}_lsb = {abs(reading.error):.3f}")

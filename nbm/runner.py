@@ -15,6 +15,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -29,6 +30,7 @@ LEAF   = re.compile(r"^\s*x\S*\s.*\bnbm_cell\s*$", re.IGNORECASE | re.MULTILINE)
 OSDI   = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 MID_WORD      = 31              # trim word at the middle of the correctable range
+WORKERS       = 4               # conversions of one bench run at once
 START_FALL    = 0.5e-6          # s, START falls here, after the operating point
 RAMP          = 5e-6            # s, supply ramp of the start-up runs
 EN_RISE       = 6e-6            # s
@@ -268,24 +270,30 @@ def write_spiceinit(folder):
 
 def run_deck(text, folder, name, needed):
     """Run one deck in its own folder and return the figures it printed,
-    with the CPU seconds that ngspice took as cpu_s."""
+    with the CPU seconds that ngspice took as cpu_s.
+
+    The CPU time is that of this ngspice process alone, read when it is
+    reaped, because other conversions of the bench may run beside it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     (folder / f"{name}.sp").write_text(text)
-    before = os.times()
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    after = os.times()
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SimulationError(f"{folder / name}.sp: ngspice exited with {result.returncode}")
-    figures = parse_figures(result.stdout)
+    out_path, err_path = folder / f"{name}.out", folder / f"{name}.err"
+    with open(out_path, "w") as out, open(err_path, "w") as err:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=err)
+        _, status, usage = os.wait4(process.pid, 0)
+    stdout, stderr = out_path.read_text(), err_path.read_text()
+    out_path.unlink()
+    err_path.unlink()
+    (folder / f"{name}.log").write_text(stdout + stderr)
+    returncode = os.waitstatus_to_exitcode(status)
+    if returncode != 0:
+        raise SimulationError(f"{folder / name}.sp: ngspice exited with {returncode}")
+    figures = parse_figures(stdout)
     missing = [key for key in needed if key not in figures]
     if missing:
         raise SimulationError(f"{folder / name}.sp: no figure {', '.join(missing)} in the log")
-    figures["cpu_s"] = (after.children_user + after.children_system
-                        - before.children_user - before.children_system)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     return figures
 
 
@@ -351,6 +359,16 @@ def read_timing(path, vdd, start):
         times = waveform.crossings(time, waveform.column(waves, probe), half, rising)
         edges[name] = after = waveform.first_after(times, after, name.replace("_", " "))
     return waveform.timing(taps, **edges)
+
+
+def convert_all(jobs):
+    """Results of convert for (conversion, folder, name) jobs, in their order.
+
+    WORKERS conversions run at once, each ngspice on one thread in its own
+    folder, so that a bench of many conversions ends within its time-out."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(convert, conversion, folder, name) for conversion, folder, name in jobs]
+        return [future.result() for future in futures]
 
 
 def convert(conversion, folder, name, header=None, netlist=None):

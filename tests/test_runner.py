@@ -275,3 +275,35 @@ def test_the_ring_is_taken_from_the_netlist_alone(monkeypatch, tmp_path):
                    header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice")
     deck = (tmp_path / "deck.sp").read_text()
     assert ".subckt nbm_ring" not in deck.lower()
+
+
+# ----------------------------------------------------------------------------
+# Conversions at once
+# ----------------------------------------------------------------------------
+
+def test_conversions_at_once_keep_their_order(monkeypatch, tmp_path):
+    def convert(conversion, folder, name):
+        return (name, conversion.ix)
+
+    monkeypatch.setattr(runner, "convert", convert)
+    jobs = [(runner.Conversion(ix * 1e-9, 0, 1.2, 27), tmp_path / str(ix), str(ix))
+            for ix in (255, 16, 64, 128, 32, 192)]
+    assert runner.convert_all(jobs) == [(str(ix), ix * 1e-9) for ix in (255, 16, 64, 128, 32, 192)]
+
+
+def test_a_failed_conversion_among_several_fails(monkeypatch, tmp_path):
+    def convert(conversion, folder, name):
+        if name == "bad":
+            raise runner.SimulationError("no figure")
+        return name
+
+    monkeypatch.setattr(runner, "convert", convert)
+    jobs = [(runner.Conversion(16e-9, 0, 1.2, 27), tmp_path / name, name) for name in ("a", "bad", "c")]
+    with pytest.raises(runner.SimulationError):
+        runner.convert_all(jobs)
+
+
+def test_cpu_time_is_that_of_the_deck_alone(tmp_path):
+    deck = "* idle\n.control\necho \"x = 1\"\nquit\n.endc\n.end\n"
+    figures = runner.run_deck(deck, tmp_path, "idle", ["x"])
+    assert 0 <= figures["cpu_s"] < 5
