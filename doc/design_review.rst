@@ -207,7 +207,7 @@ The bench's share was large. The code at slow fell from 170 on the old mirrors t
 6 Findings of the review of the first cut
 -----------------------------------------
 
-The review of the first cut gave the findings R11 to R22. Each line below names the change made, the run that shows it and the figure that run printed, or says plainly that the item is still open and why. Unless a line names another run, the whole-circuit figures come from ``signoff run -j 6 signoff/nunbiasmeter.toml`` at commit 34e9580 on the schematic with the runner's repeats described in doc/failures/slow-operating-point.md, and the block figures from the records of ``make design`` in doc/records.
+The review of the first cut gave the findings R11 to R22. Each line below names the change made, the run that shows it and the figure that run printed, or says plainly that the item is still open and why. Unless a line names another run, the whole-circuit figures come from ``signoff run -j 6 signoff/nunbiasmeter.toml`` at commit 34e9580 on the schematic with the runner's repeats described in doc/failures/slow-operating-point.md, and the block figures from the records of ``make design`` in doc/records. Those runs simulated the schematic ring with estimated wire loads and the cell's 4.9 um capacitor. Section 7 gives the figures of the drawn ring. Of the records, cell_delay_corners was rerun on the present cell, while cell_delay_supply, ring and the crossing records were made on the cell with the 4.9 um capacitor and have not been rerun.
 
 .. list-table::
    :header-rows: 1
@@ -256,7 +256,7 @@ The review of the first cut gave the findings R11 to R22. Each line below names 
    * - R20
      - VTR about 0.42 V at typical, with the source switches sized for slow, 0 C, 1.08 V.
      - cell_delay design bench and its crossing run (doc/records/crossings_cell_delay.txt).
-     - VTR is 0.422 V and tD 18.36 ns at typical. At slow VTR is 0.479 V and tD 22.59 ns, and the cell converts at slow, 0 C, 1.08 V (doc/failures/cell-switch-headroom.md).
+     - VTR is 0.422 V and tD 18.36 ns at typical. At slow VTR is 0.479 V and tD 22.59 ns, and the cell converts at slow, 0 C, 1.08 V (doc/failures/cell-switch-headroom.md). On the present cell with its 4.0 um capacitor the bench gives the same VTR within 0.3 mV and a tD of 12.90 ns at typical and 15.80 ns at slow, short because the bench leaves out the ramp's drawn wiring. The extracted ring gives 18.22 ns at typical and 21.71 ns at slow (ring bench of signoff/nbm_ring.toml).
    * - R21
      - The trip load is cut once a cell has decided, and the release replica's source is held on its diode once the replica has decided.
      - power row at typical with the delivered IREF.

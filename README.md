@@ -74,7 +74,7 @@ comes from the schematic on transistors, the RTL or the model.
 
 <!-- end of results -->
 
-The table was generated from the CI run of commit b60ed59 on the schematic. None of its figures comes from the extracted ring yet. In that run the start-up bench at slow and 255 nA ran past its 30-minute time-out, so the startup row has no figure. Its limit is now 60 minutes, as for the trimmed and supply benches, and `signoff sim signoff/nunbiasmeter.toml startup --corner slow --at ix=255n` then printed 187 for both conversions at word 0, 0 LSB.
+The table was generated from the CI run of commit b60ed59 on the schematic ring with its estimated wire loads. Since then every whole-circuit bench and the mismatch bench simulate the ring extracted from its layout, and the generator marks their rows as "schematic, nbm_ring extracted". The table above has not yet been regenerated from such a run. In that run the start-up bench at slow and 255 nA ran past its 30-minute time-out, so the startup row has no figure. Its limit is now 60 minutes, as for the trimmed and supply benches, and `signoff sim signoff/nunbiasmeter.toml startup --corner slow --at ix=255n` then printed 187 for both conversions at word 0, 0 LSB.
 
 Rows that are not met, and every part of the specification not built yet, are listed in signoff/pending with their figures and reasons.
 
