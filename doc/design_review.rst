@@ -265,3 +265,33 @@ The review of the first cut gave the findings R11 to R22. Each line below names 
      - Each tap and FIRE drives one sg13g2_inv_1 standing for the logic's input, and the mismatch bench biases every part from nbm_bias.
      - function and mismatch benches.
      - The mismatch bench (30 fixed seeds at typical) gives a 3-sigma gain error band of −23.1% to +20.9%, inside ±25%.
+
+7 The drawn ring in the whole circuit
+-------------------------------------
+
+Every whole-circuit bench and the mismatch bench's cell part now simulate the netlist that signoff extracts from the drawn ring. Two failures came to light on it and were mended, as the failure notes "Ring: the drawn release line kicked the trip-load bias" and "Ring: the first loop after the release ran fast on the drawn ring" record. The cell's capacitor is now 4.0 um, the release lines lie on either side of VBT, and Mramp_reset is sized as Mclear. The table below gives the figures measured so far on the present design, each with its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Figure
+     - Run
+     - Result
+   * - ring_dnl and mean cell delay, extracted ring
+     - ``signoff run -j 2 signoff/nbm_ring.toml``, SIGNOFF PASS
+     - 0.0315, 0.0234 and 0.0426 LSB; 18.22, 21.71 and 14.59 ns at typical, slow and fast
+   * - code at 128 nA and the mid word, typical
+     - ``signoff sim signoff/nunbiasmeter.toml function --corner typical``
+     - 132 (132 on the schematic ring)
+   * - last-loop against first-loop cell delay, typical
+     - the same run
+     - +0.76%, against ±1%
+   * - count offset b at 16 nA, words 0, 27 and 63, typical
+     - the same run
+     - 0.265, 0.529 and 0.414, so word 0 misses 0.35 to 0.65 at typical as well
+   * - mismatch bench at its nominal sample, typical
+     - ``signoff sim signoff/nunbiasmeter.toml mismatch --corner typical --samples 0``, before Mramp_reset was widened
+     - code 129.42 at 128 nA, +1.11%
+
+The other corners and rows on the drawn ring come from the sign-off run of the whole configuration, which the README's results table shows once it is regenerated from such a run.
