@@ -291,7 +291,7 @@ Every whole-circuit bench and the mismatch bench's cell part now simulate the ne
      - the same run
      - 0.265, 0.529 and 0.414, so word 0 misses 0.35 to 0.65 at typical as well
    * - mismatch bench at its nominal sample, typical
-     - ``signoff sim signoff/nunbiasmeter.toml mismatch --corner typical --samples 0``, before Mramp_reset was widened
+     - ``signoff sim signoff/nunbiasmeter.toml mismatch --corner typical --samples 0``
      - code 129.42 at 128 nA, +1.11%
 
 The other corners and rows on the drawn ring come from the sign-off run of the whole configuration, which the README's results table shows once it is regenerated from such a run.
