@@ -18,10 +18,11 @@ POINTS = ((255e-9, 0), (300e-9, runner.MID_WORD))
 
 def body():
     folder, vdd, temp = runner.bench_point()
+    names = [f"ix{ix * 1e9:.0f}_w{word}" for ix, word in POINTS]
+    jobs = [(runner.Conversion(ix, word, vdd, temp), folder / name, name)
+            for (ix, word), name in zip(POINTS, names)]
     times = []
-    for ix, word in POINTS:
-        name = f"ix{ix * 1e9:.0f}_w{word}"
-        result = runner.convert(runner.Conversion(ix, word, vdd, temp), folder / name, name)
+    for name, result in zip(names, runner.convert_all(jobs)):
         reading = result.readings[0]
         print(f"code_{name} = {reading.code}")
         print(f"ideal_{name} = {reading.ideal:.3f}")

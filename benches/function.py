@@ -21,9 +21,14 @@ OFFSET_WORDS = (0, 27, 63)
 def body():
     folder, vdd, temp = runner.bench_point()
 
+    # Main conversion and the offset runs, at once
+    jobs = [(runner.Conversion(128e-9, runner.MID_WORD, vdd, temp, timing=True), folder / "function", "function")]
+    for word in OFFSET_WORDS:
+        name = f"offset_w{word}"
+        jobs.append((runner.Conversion(OFFSET_IX, word, vdd, temp, timing=True), folder / name, name))
+    result, *offsets = runner.convert_all(jobs)
+
     # Main conversion
-    conversion = runner.Conversion(128e-9, runner.MID_WORD, vdd, temp, timing=True)
-    result = runner.convert(conversion, folder / "function", "function")
     reading, timing = result.readings[0], result.timing
     print(f"ramp_start_function = {int(result.ramp_start)}")
     print(f"code_128 = {reading.code}")
@@ -41,10 +46,8 @@ def body():
     print(f"count_at_fire = {timing.count:.4f}")
 
     # Offset at 16 nA
-    for word in OFFSET_WORDS:
+    for word, result in zip(OFFSET_WORDS, offsets):
         name = f"offset_w{word}"
-        conversion = runner.Conversion(OFFSET_IX, word, vdd, temp, timing=True)
-        result = runner.convert(conversion, folder / name, name)
         timing = result.timing
         print(f"ramp_start_{name} = {int(result.ramp_start)}")
         print(f"tn0_ns_w{word} = {timing.latency_ns:.4f}")

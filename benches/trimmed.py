@@ -6,6 +6,10 @@
 # on the corner's process. The trimmed word is then converted at 16, 64 and
 # 255 nA at the row's supply and temperature. Each error is scored against
 # 100 IX/IREF of the currents that the fixture delivered in the same run.
+#
+# A die is trimmed once and then used at every supply and temperature, so the
+# runs of one corner share one trim. The first run to ask takes it, and the
+# others read its readings, because their trim decks are the same.
 
 import sys
 from pathlib import Path
@@ -16,20 +20,46 @@ from nbm import runner, trim
 TRIM_VDD  = 1.2
 TRIM_TEMP = 27
 CURRENTS  = (16, 64, 255)      # nA
+SHARED    = "shared_trim"      # beside the runs of the bench
+
+
+def trim_job(folder, current, word):
+    name = f"trim_{current:g}nA_w{word}"
+    return runner.Conversion(current * 1e-9, word, TRIM_VDD, TRIM_TEMP), folder / name, name
+
+
+def take_trim(folder):
+    """Readings of the trim as lines of 'word current_nA code'.
+
+    The two first readings do not depend on each other, so they run at once."""
+    first = [(trim.LOW_POINT, trim.WORD_NOMINAL), (trim.HIGH_POINT, trim.WORD_NOMINAL)]
+    results = runner.convert_all([trim_job(folder, current, word) for current, word in first])
+    codes = {point: result.readings[0].code for point, result in zip(first, results)}
+
+    def measure(current, word):
+        if (current, word) not in codes:
+            codes[current, word] = runner.convert(*trim_job(folder, current, word)).readings[0].code
+        return codes[current, word]
+
+    _, readings = trim.trim(measure)
+    lines = [f"# taken in {folder}"] + [f"{r.word} {r.current:g} {r.code}" for r in readings]
+    return "\n".join(lines) + "\n"
 
 
 def body():
     folder, vdd, temp = runner.bench_point()
 
-    # Trim
-    def measure(current, word):
-        name = f"trim_{current:g}nA_w{word}"
-        reading = runner.convert(runner.Conversion(current * 1e-9, word, TRIM_VDD, TRIM_TEMP),
-                                 folder / name, name).readings[0]
-        print(f"reading = {word} {current:g} {reading.code}")
-        return reading.code
-
-    result, _ = trim.trim(measure)
+    # Trim, once a corner
+    key = runner.point_key(TRIM_VDD, TRIM_TEMP)
+    text, taken_here = runner.shared(folder.parent / SHARED, key, lambda: take_trim(folder))
+    if not taken_here:
+        print(f"trim: readings of {folder.parent / SHARED / key}.txt, taken by another run of the corner")
+    readings = trim.parse_readings(text, f"{SHARED}/{key}.txt")
+    result = trim.next_step(readings)
+    if not isinstance(result, trim.Trimmed):
+        raise runner.SimulationError(f"{SHARED}/{key}.txt: the readings end before a trimmed word")
+    for reading in readings:
+        print(f"reading = {reading.word} {reading.current:g} {reading.code}")
     print(f"word = {result.word}")
     print(f"die_gain = {result.gain:.4f}")
 

@@ -11,6 +11,8 @@ and netlist of the run, and overrides the supply and temperature where a
 bench needs another point (the trim runs at 27 C and 1.2 V on every process
 corner). The netlist must hold the ring as extracted from its layout."""
 
+import fcntl
+import hashlib
 import os
 import re
 import subprocess
@@ -74,6 +76,7 @@ class Conversion:
     timing: bool = False            # also write the edges of the first conversion
     method: str = "trap"            # integration method
     trtol: float = 10               # truncation error factor
+    chgtol: float = 1e-15           # C, charge tolerance of the step control
 
     def first_start(self):
         start = STARTUP_START if self.startup else START_FALL
@@ -195,7 +198,7 @@ def deck_text(conversion, header_text, netlist, root=ROOT):
         "xfixture vsup vbench en_in start_in trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5",
         "+ vdd code0 code1 code2 code3 code4 code5 code6 code7 ready nbm_fixture"
         f" ix={conversion.ix:g} iref={conversion.iref:g}",
-        f".options method={conversion.method} reltol=1e-4 chgtol=1e-16",
+        f".options method={conversion.method} reltol=1e-4 chgtol={conversion.chgtol:g}",
         ".save v(start_in) v(ready) i(vsup) " + " ".join(f"v(code{k})" for k in range(8))
         + " " + " ".join(PIN_PROBES.values()) + (" " + " ".join(timing_probes()) if conversion.timing else ""),
         ".control",
@@ -282,19 +285,55 @@ def run_deck(text, folder, name, needed):
     with open(out_path, "w") as out, open(err_path, "w") as err:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=err)
         _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     stdout, stderr = out_path.read_text(), err_path.read_text()
     out_path.unlink()
     err_path.unlink()
     (folder / f"{name}.log").write_text(stdout + stderr)
-    returncode = os.waitstatus_to_exitcode(status)
-    if returncode != 0:
-        raise SimulationError(f"{folder / name}.sp: ngspice exited with {returncode}")
+    if process.returncode != 0:
+        raise SimulationError(f"{folder / name}.sp: ngspice exited with {process.returncode}")
     figures = parse_figures(stdout)
     missing = [key for key in needed if key not in figures]
     if missing:
         raise SimulationError(f"{folder / name}.sp: no figure {', '.join(missing)} in the log")
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     return figures
+
+
+def point_key(vdd, temp, header=None, netlist=None):
+    """A digest of the run's header at a supply and temperature and of its
+    netlist's text. Runs of one bench at one corner share it whatever their
+    own supply and temperature.
+
+    Comment lines are left out, because the header's title names the run's
+    own point."""
+    header = Path(header or os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(netlist or os.environ["SIGNOFF_NETLIST"]).read_text()
+    lines = [line for line in header_lines(header, vdd, temp) if not line.lstrip().startswith("*")]
+    digest = hashlib.sha256()
+    digest.update("\n".join(lines).encode())
+    digest.update(netlist.encode())
+    return digest.hexdigest()[:16]
+
+
+def shared(folder, key, compute):
+    """The text that compute() returns, computed once for every run that asks
+    with the same key in folder, and whether this run computed it.
+
+    A run that finds another computing waits on its lock. A compute() that
+    fails leaves no text, so the next run computes it again."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    result = folder / f"{key}.txt"
+    with open(folder / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result.is_file():
+            return result.read_text(), False
+        text = compute()
+        partial = folder / f"{key}.partial"
+        partial.write_text(text)
+        partial.replace(result)
+        return text, True
 
 
 def check_drawn_ring(netlist):
@@ -310,6 +349,44 @@ def check_drawn_ring(netlist):
     if LEAF.search(ring.group(1)):
         raise SimulationError(f"{path}: nbm_ring is the schematic, not the ring extracted from "
                               "its layout")
+
+
+def active_netlist(netlist, folder):
+    """A copy of the run's netlist in folder without the devices of the drawn
+    ring that have every terminal on one net, and the path of the copy.
+
+    The ring's row-end dummies are such devices. They carry no current and
+    move no charge, so leaving them out changes no node, and each one would
+    still cost a model evaluation at every iteration."""
+    text = Path(netlist).read_text()
+    ring = RING.search(text)
+    if ring is None:
+        raise SimulationError(f"{netlist}: no nbm_ring")
+    # A device with continuation lines is judged and kept or left out whole.
+    devices = []
+    for line in ring.group(0).splitlines():
+        if line.startswith("+") and devices:
+            devices[-1].append(line)
+        else:
+            devices.append([line])
+    kept = [line for device in devices if not inert(" ".join(part.lstrip("+") for part in device))
+            for line in device]
+    dropped = sum(1 for device in devices if inert(" ".join(part.lstrip("+") for part in device)))
+    path = Path(folder) / "netlist_active.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* {netlist} with {dropped} devices of nbm_ring that have every terminal "
+                    "on one net left out\n" + text[:ring.start()] + "\n".join(kept) + text[ring.end():])
+    return path
+
+
+def inert(line):
+    """A subcircuit device or capacitor line with every terminal on one net."""
+    fields = line.split()
+    if not fields or fields[0][0].lower() not in "xc":
+        return False
+    words = [field for field in fields[1:] if "=" not in field]
+    nodes = words[:-1] if fields[0][0].lower() == "x" else words[:2]
+    return len(nodes) >= 2 and len({node.lower() for node in nodes}) == 1
 
 
 def block_deck(path, header, netlist):
@@ -390,6 +467,7 @@ def run_conversion(conversion, folder, name, header=None, netlist=None):
     header = Path(header or os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = netlist or os.environ["SIGNOFF_NETLIST"]
     check_drawn_ring(netlist)
+    active = active_netlist(netlist, folder)
     needed = ["i_avg", "t_start1"]
     for n in range(1, conversion.conversions + 1):
         needed += [f"code{n}", f"t_conv{n}_us"] + [f"{pin}{n}" for pin in PIN_PROBES]
@@ -404,7 +482,7 @@ def run_conversion(conversion, folder, name, header=None, netlist=None):
     retry_steps = list(RETRY_STEPS)
     while True:
         try:
-            figures = run_deck(deck_text(conversion, header, netlist), folder, name, needed)
+            figures = run_deck(deck_text(conversion, header, active), folder, name, needed)
             break
         except SimulationError:
             log = (Path(folder) / f"{name}.log").read_text()

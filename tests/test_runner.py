@@ -307,3 +307,103 @@ def test_cpu_time_is_that_of_the_deck_alone(tmp_path):
     deck = "* idle\n.control\necho \"x = 1\"\nquit\n.endc\n.end\n"
     figures = runner.run_deck(deck, tmp_path, "idle", ["x"])
     assert 0 <= figures["cpu_s"] < 5
+
+
+# ----------------------------------------------------------------------------
+# Shared results
+# ----------------------------------------------------------------------------
+
+def test_a_shared_text_is_computed_once(tmp_path):
+    calls = []
+
+    def compute():
+        calls.append(1)
+        return "27 32 120\n"
+
+    assert runner.shared(tmp_path, "key", compute) == ("27 32 120\n", True)
+    assert runner.shared(tmp_path, "key", compute) == ("27 32 120\n", False)
+    assert runner.shared(tmp_path, "other", compute) == ("27 32 120\n", True)
+    assert len(calls) == 2
+
+
+def test_a_failed_shared_compute_leaves_nothing(tmp_path):
+    def fail():
+        raise runner.SimulationError("no figure")
+
+    with pytest.raises(runner.SimulationError):
+        runner.shared(tmp_path, "key", fail)
+    assert runner.shared(tmp_path, "key", lambda: "done\n") == ("done\n", True)
+
+
+def test_a_run_waits_for_the_run_computing(tmp_path):
+    import threading
+    import time
+
+    started = threading.Event()
+    results = {}
+
+    def slow():
+        started.set()
+        time.sleep(0.3)
+        return "first\n"
+
+    first = threading.Thread(target=lambda: results.update(a=runner.shared(tmp_path, "key", slow)))
+    first.start()
+    started.wait()
+    results["b"] = runner.shared(tmp_path, "key", lambda: "second\n")
+    first.join()
+    assert results == {"a": ("first\n", True), "b": ("first\n", False)}
+
+
+def test_the_point_key_ignores_the_run_point_alone(tmp_path):
+    cold, hot, netlist, other = (tmp_path / name for name in ("cold", "hot", "net", "other"))
+    cold.write_text("* slow temp=0 vdd=1.08\n" + HEADER)
+    hot.write_text("* slow temp=70 vdd=1.32\n"
+                   + HEADER.replace(".temp 0", ".temp 70").replace("vdd=1.08", "vdd=1.32"))
+    netlist.write_text(".subckt nbm_ring a\n.ends\n")
+    other.write_text(".subckt nbm_ring b\n.ends\n")
+    key = runner.point_key(1.2, 27, cold, netlist)
+    assert runner.point_key(1.2, 27, hot, netlist) == key
+    assert runner.point_key(1.2, 27, cold, other) != key
+    assert runner.point_key(1.08, 27, cold, netlist) != key
+    typical = tmp_path / "typical"
+    typical.write_text(HEADER.replace("mos_ss", "mos_tt"))
+    assert runner.point_key(1.2, 27, typical, netlist) != key
+
+
+# ----------------------------------------------------------------------------
+# Inert devices
+# ----------------------------------------------------------------------------
+
+RING_TEXT = """* extracted
+.subckt nbm_ring VDD VSS T0
+X0 VSS VSS VSS VSS sg13_lv_nmos w=1u l=1u
+X1 T0 VDD VSS VSS sg13_lv_nmos w=1u l=1u
+X2 VDD VDD VDD
++ VDD sg13_lv_pmos w=1u l=1u
+X3 VSS VSS cap_cmim w=4u l=4u
+C0 T0 VSS 1f
+C1 VDD VDD 1f
+X4 VSS VSS VSS T0 sg13_lv_nmos w=1u l=1u
+.ends
+.subckt other a
+X9 a a a a sg13_lv_nmos w=1u l=1u
+.ends
+"""
+
+
+def test_devices_with_every_terminal_on_one_net_are_left_out(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(RING_TEXT)
+    text = runner.active_netlist(netlist, tmp_path / "run").read_text()
+    names = [line.split()[0] for line in text.splitlines() if line[:1] in "XC"]
+    assert names == ["X1", "C0", "X4", "X9"]
+    assert "+ VDD" not in text
+    assert "with 4 devices" in text.splitlines()[0]
+
+
+def test_a_netlist_without_the_ring_has_no_active_copy(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a\n.ends\n")
+    with pytest.raises(runner.SimulationError):
+        runner.active_netlist(netlist, tmp_path)

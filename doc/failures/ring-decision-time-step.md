@@ -10,4 +10,4 @@ The stops come with ngspice's default charge tolerance of 10 fC, which is about 
 
 ## 3 Fix
 
-The ring design bench sets chgtol=1e-16 and runs its 16 loops, up to 6.3 us at slow, in about 6 to 8 minutes of one CPU a corner. The whole-circuit decks of the conversion runner set chgtol=1e-16 as well. The cell_delay design bench met the same stop at the crossing of fast devices, 70 C and 1.08 V (`make crossings`, at 1.24 us, trouble with node vdd_dut) and now sets chgtol=1e-16 too, after which that crossing and its three design corners ran. The runner still meets a too-small step in some slow trimmed conversions at 192 nA and repeats those with ngspice's own truncation factor of 7, as doc/failures/slow-operating-point.md describes.
+The ring design bench sets chgtol=1e-16 and runs its 16 loops, up to 6.3 us at slow, in about 6 to 8 minutes of one CPU a corner. The whole-circuit decks of the conversion runner set chgtol=1e-16 as well, and later 1e-15, which gave the same codes on the extracted ring and less than half the CPU time (doc/failures/whole-circuit-cpu.md, section 5). The cell_delay design bench met the same stop at the crossing of fast devices, 70 C and 1.08 V (`make crossings`, at 1.24 us, trouble with node vdd_dut) and now sets chgtol=1e-16 too, after which that crossing and its three design corners ran. The runner still meets a too-small step in some slow trimmed conversions at 192 nA and repeats those with ngspice's own truncation factor of 7, as doc/failures/slow-operating-point.md describes.

@@ -19,3 +19,20 @@ A profile of the first full-scale conversion on the new bench fixture (255 nA, w
 The design bench settings (benches/design/settings.py) runs every point with these settings and with the reference settings (gear, xtrtol=7) at 16, 64 and 255 nA at typical, slow and fast. It printed changed_codes = 0 at all three corners. Its CPU times at 255 nA, word 0, were 303 s with the deck settings against 446 s for the reference at typical, 320 against 459 s at slow and 309 against 436 s at fast, measured while other simulations shared the machine. The regenerative cell has 17 devices against 12, and the ring's tap loads and the pin sinks add devices, so the conversion still misses the 90 s of one CPU. The function bench at typical takes about six minutes of CPU for its four conversions.
 
 A whole run of .ci/run on a fresh clone of commit b60ed59 took 84 minutes 50 seconds on 8 cores, with 640 minutes of user CPU. Its conversion bench took 292 to 338 s of CPU for 255 nA at word 0 and 466 to 552 s for 300 nA at word 31 over the three corners.
+
+## 5 The extracted ring and the CI time-out
+
+The run of .ci/run on commit 022434a, the first with the extracted ring in every whole-circuit bench, ended at the CI's 7200 s time-out. On the machine of that run a full-scale conversion (255 nA, word 0, typical, extracted ring) took 969 s of one CPU, measured while the machine ran other conversions, and `signoff sim signoff/nunbiasmeter.toml conversion --corner typical` ran past its 30-minute time-out, because its two conversions ran one after the other.
+
+A profile of that conversion deck with `rusage everything`, run on the same machine with five other conversions beside it, gave the figures in the table below. Every variant printed code 188. The extracted ring holds 88 devices with every terminal on one net, the row-end dummy transistors and four dummy capacitors, which carry no current and still cost a model evaluation at every iteration. The smallest time steps fall on the outputs of the unloaded kit inverters that stand for the logic's pins, and the extraction adds 1,542 capacitors of 0.1 to 2 fF, 1,373 of them between two signal nets. Their charge is far below the 0.1 fC charge tolerance that the decks had set against the too-small time steps of doc/failures/ring-decision-time-step.md, so the step control rejected a third of its time points.
+
+| Variant | CPU | Iterations | Time points | t_conv |
+|---|---|---|---|---|
+| dummies left out, chgtol 0.1 fC | 407 s | 126,226 | 37,526 | 4.7060 us |
+| the first, with 5 fF on each tap pin and FIRE | 388 s | 121,508 | 37,008 | 4.7060 us |
+| the first, with KLU in place of the sparse solver | 392 s | 125,928 | 37,430 | 4.7060 us |
+| the first, with chgtol 1 fC | 255 s | 79,534 | 21,585 | 4.7043 us |
+
+The runner now leaves the ring's inert devices out of a copy of the netlist (netlist_active.spice in each run folder, whose first line gives their count) and sets chgtol to 1 fC. The pin loads change the circuit and KLU gains little, so neither is kept. The benches also lost work that told nothing. The trimmed bench trims each corner once and its four runs at the supply and temperature ends share the readings, as the tester trims a die once. The start-up bench runs word 0 alone at 255 nA, where the mid word saturates. The function, conversion and settings benches run their conversions four at a time.
+
+The settings design bench then compared the deck settings (trap, truncation factor 10, 1 fC) with the reference settings (gear, factor 7, 0.1 fC) on the extracted ring at 16, 64 and 255 nA and word 0, and printed changed_codes = 0 at typical, slow and fast (doc/records/settings.txt, the three corners run side by side). A full-scale conversion there took 258.5, 274.9 and 255.2 s of one CPU at typical, slow and fast with the deck settings, against 528 to 601 s with the reference settings. That is still about three times the budget of 90 s, so the row conversion_cpu stays in signoff/pending after three recorded attempts (sections 3, 4 and 5).
