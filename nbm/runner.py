@@ -42,8 +42,10 @@ RIPPLE_SETTLE = 1.5e-6          # s, ripple before START, the pin level loop's s
 MEAN_STEP     = 0.5e-9          # s, the ripple's offset at the operating point falls to zero
 CELL_DELAY    = 30e-9           # s, above the slowest corner's, sets the stop time
 SPAN_MARGIN   = 1.5e-6          # s, release and READY overheads, long at slow and 16 nA
-RETRY_STEPS   = (2e-9, 1.5e-9, 1e-9)  # s, maximum steps tried after a too-small time step
-RETRY_TRTOL   = 7               # ngspice's own truncation factor, for the repeats
+RETRIES       = ((10, 1e-16, 2e-9),    # truncation factor, charge tolerance (C) and
+                 (7,  1e-16, 2e-9),     # maximum step (s) of the repeats after a
+                 (7,  1e-16, 1.5e-9),   # too-small time step, in order
+                 (7,  1e-16, 1e-9))
 OP_FAILED     = "operating point could not be simulated"
 PIN_PROBES    = {"ix": "i(v.xfixture.vix)", "iref": "i(v.xfixture.viref)",
                  "v_ix": "v(xfixture.ix)", "v_iref": "v(xfixture.iref)"}
@@ -475,11 +477,12 @@ def run_conversion(conversion, folder, name, header=None, netlist=None):
     # The whole circuit's operating point does not converge at some slow
     # points, doc/failures/slow-operating-point.md. Such a run is repeated
     # from a supply ramp and EN, as the start-up bench powers the macro up.
-    # ngspice can also stop on a too-small time step in the ring's handoff at
-    # the slow corner. The run is then repeated with ngspice's own truncation
+    # ngspice can also stop on a too-small time step in a ring decision, more
+    # often with the decks' charge tolerance of 1 fC than with 0.1 fC. The run
+    # is then repeated with 0.1 fC, then also with ngspice's own truncation
     # factor, first at the same maximum step and then at smaller ones, which
     # only changes where the time points fall.
-    retry_steps = list(RETRY_STEPS)
+    retries = list(RETRIES)
     while True:
         try:
             figures = run_deck(deck_text(conversion, header, active), folder, name, needed)
@@ -491,11 +494,11 @@ def run_conversion(conversion, folder, name, header=None, netlist=None):
                       file=sys.stderr)
                 conversion = replace(conversion, startup=True)
                 continue
-            if "Timestep too small" not in log or not retry_steps:
+            if "Timestep too small" not in log or not retries:
                 raise
-            retry_step = retry_steps.pop(0)
-            print(f"runner: {name}: too small a time step, repeated with xtrtol="
-                  f"{RETRY_TRTOL} and a {retry_step * 1e9:g} ns maximum step", file=sys.stderr)
-            conversion = replace(conversion, max_step=retry_step, trtol=RETRY_TRTOL)
+            trtol, chgtol, max_step = retries.pop(0)
+            print(f"runner: {name}: too small a time step, repeated with xtrtol={trtol}, "
+                  f"chgtol={chgtol:g} and a {max_step * 1e9:g} ns maximum step", file=sys.stderr)
+            conversion = replace(conversion, max_step=max_step, trtol=trtol, chgtol=chgtol)
     figures["ramp_start"] = float(conversion.startup)
     return figures

@@ -182,7 +182,7 @@ CONVERSION_LOG = ("t_start1 = 5e-07\ncode1 = 135\nt_conv1_us = 2.5\ni_avg = -1e-
                   "ix1 = 1.3e-07\niref1 = 1.04e-07\nv_ix1 = 0.6\nv_iref1 = 0.5\n")
 
 
-def test_too_small_a_step_is_repeated_with_a_smaller_one(monkeypatch, tmp_path):
+def test_too_small_a_step_is_repeated_with_a_smaller_charge_tolerance(monkeypatch, tmp_path):
     logs = ["doAnalyses: TRAN:  Timestep too small", CONVERSION_LOG]
     steps = fake_ngspice(monkeypatch, tmp_path, logs)
     result = runner.convert(runner.Conversion(128e-9, 18, 1.2, 27), tmp_path, "run",
@@ -190,7 +190,18 @@ def test_too_small_a_step_is_repeated_with_a_smaller_one(monkeypatch, tmp_path):
     assert [r.code for r in result.readings] == [135]
     assert result.supply_current == pytest.approx(1e-5)
     assert steps == [2e-9, 2e-9]
-    assert "set xtrtol=7\n" in (tmp_path / "deck.sp").read_text()
+    deck = (tmp_path / "deck.sp").read_text()
+    assert "set xtrtol=10\n" in deck and "chgtol=1e-16" in deck
+
+
+def test_a_second_too_small_step_is_repeated_with_ngspice_own_factor(monkeypatch, tmp_path):
+    logs = ["Timestep too small", "Timestep too small", CONVERSION_LOG]
+    steps = fake_ngspice(monkeypatch, tmp_path, logs)
+    runner.convert(runner.Conversion(128e-9, 18, 1.2, 27), tmp_path, "run",
+                   header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice")
+    assert steps == [2e-9, 2e-9, 2e-9]
+    deck = (tmp_path / "deck.sp").read_text()
+    assert "set xtrtol=7\n" in deck and "chgtol=1e-16" in deck
 
 
 def test_reading_is_scored_against_the_delivered_currents(monkeypatch, tmp_path):
@@ -218,11 +229,11 @@ def test_other_failures_are_not_repeated(monkeypatch, tmp_path):
 
 
 def test_repeated_too_small_steps_fail_in_the_end(monkeypatch, tmp_path):
-    steps = fake_ngspice(monkeypatch, tmp_path, ["Timestep too small"] * 4)
+    steps = fake_ngspice(monkeypatch, tmp_path, ["Timestep too small"] * 5)
     with pytest.raises(runner.SimulationError):
         runner.convert(runner.Conversion(128e-9, 18, 1.2, 27), tmp_path, "run",
                        header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice")
-    assert steps == [2e-9, 2e-9, 1.5e-9, 1e-9]
+    assert steps == [2e-9, 2e-9, 2e-9, 1.5e-9, 1e-9]
 
 
 def test_a_failed_operating_point_is_repeated_from_a_supply_ramp(monkeypatch, tmp_path):

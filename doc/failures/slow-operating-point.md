@@ -14,4 +14,4 @@ The conversion runner repeats a deck whose operating point fails from a 5 us sup
 
 ## 4 Too-small time step at slow
 
-The trimmed bench at slow also stopped in the transient of its 192 nA point at word 27 (27 C, 1.2 V), 0.6 us after START, at every maximum step that the runner tried (2, 1.5 and 1 ns). A hand-run copy with ngspice's own truncation factor of 7 in place of the runner's 10 ran through and gave code 192 in 7.5 minutes of CPU. The runner now repeats a deck that stops on a too-small step with a factor of 7, first at the same maximum step and then at 1.5 and 1 ns.
+The trimmed bench at slow also stopped in the transient of its 192 nA point at word 27 (27 C, 1.2 V), 0.6 us after START, at every maximum step that the runner tried (2, 1.5 and 1 ns). A hand-run copy with ngspice's own truncation factor of 7 in place of the runner's 10 ran through and gave code 192 in 7.5 minutes of CPU. The runner now repeats a deck that stops on a too-small step with a factor of 7, first at the same maximum step and then at 1.5 and 1 ns. Since the decks set a charge tolerance of 1 fC, the first repeat goes back to 0.1 fC with a factor of 10, and the later ones keep 0.1 fC (doc/failures/whole-circuit-cpu.md, section 5).
