@@ -31,18 +31,33 @@ def trim_job(folder, current, word):
 def take_trim(folder):
     """Readings of the trim as lines of 'word current_nA code'.
 
-    The two first readings do not depend on each other, so they run at once."""
-    first = [(trim.LOW_POINT, trim.WORD_NOMINAL), (trim.HIGH_POINT, trim.WORD_NOMINAL)]
-    results = runner.convert_all([trim_job(folder, current, word) for current, word in first])
-    codes = {point: result.readings[0].code for point, result in zip(first, results)}
+    The two first readings do not depend on each other, so they run at once.
+    A verify reading runs beside those of its two neighbouring words, because
+    the procedure steps to one of them when the verify misses."""
+    codes = {}
+
+    def convert(points):
+        points = [point for point in points if point not in codes]
+        results = runner.convert_all([trim_job(folder, current, word) for current, word in points])
+        codes.update({point: result.readings[0].code for point, result in zip(points, results)})
 
     def measure(current, word):
         if (current, word) not in codes:
-            codes[current, word] = runner.convert(*trim_job(folder, current, word)).readings[0].code
+            points = [(current, word)]
+            if current == trim.VERIFY_POINT:
+                points += [(current, word + step) for step in (-1, 1)
+                           if trim.WORD_MIN <= word + step <= trim.WORD_MAX]
+            convert(points)
         return codes[current, word]
 
+    convert([(trim.LOW_POINT, trim.WORD_NOMINAL), (trim.HIGH_POINT, trim.WORD_NOMINAL)])
     _, readings = trim.trim(measure)
-    lines = [f"# taken in {folder}"] + [f"{r.word} {r.current:g} {r.code}" for r in readings]
+    asked = {(r.current, r.word) for r in readings}
+    unused = [f"{word} {current:g} {code}" for (current, word), code in sorted(codes.items())
+              if (current, word) not in asked]
+    lines = [f"# taken in {folder}"]
+    lines += [f"# converted beside a verify and not asked for: {', '.join(unused)}"] if unused else []
+    lines += [f"{r.word} {r.current:g} {r.code}" for r in readings]
     return "\n".join(lines) + "\n"
 
 
@@ -73,4 +88,5 @@ def body():
         print(f"error_{current}_lsb = {abs(reading.error):.3f}")
 
 
-runner.bench_main(body)
+if __name__ == "__main__":
+    runner.bench_main(body)

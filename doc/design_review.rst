@@ -293,5 +293,14 @@ Every whole-circuit bench and the mismatch bench's cell part now simulate the ne
    * - mismatch bench at its nominal sample, typical
      - ``signoff sim signoff/nunbiasmeter.toml mismatch --corner typical --samples 0``
      - code 129.42 at 128 nA, +1.11%
+   * - codes with the deck settings against the reference settings, 16, 64 and 255 nA at word 0
+     - ``signoff sim benches/design.toml settings --corner typical,slow,fast`` (doc/records/settings.txt)
+     - no code changed at any corner
+   * - CPU time of a full-scale conversion (255 nA, word 0) with the deck settings
+     - the same run, three corners side by side
+     - 258.5, 274.9 and 255.2 s at typical, slow and fast, against the 90 s of the budget
+   * - code shift between 1.08 and 1.32 V at 128 nA and the mid word, slow
+     - ``signoff sim signoff/nunbiasmeter.toml supply --corner slow``
+     - 3 LSB (138 and 135) against 2, doc/failures/supply-shift-drawn-ring.md
 
 The other corners and rows on the drawn ring come from the sign-off run of the whole configuration, which the README's results table shows once it is regenerated from such a run.
