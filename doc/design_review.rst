@@ -224,7 +224,7 @@ The review of the first cut gave the findings R11 to R22. Each line below names 
    * - R12
      - The charge stops on a regenerative decision referred to VSS (VTR about 0.42 V, trip gate under 2 fF), the trip load sits on its own line VBT and is cut once the cell has decided, and the neuron uses the same trip devices.
      - cell_delay and neuron design benches; own rows cell_ratio_drift and cell_ratio_supply.
-     - VTR is 0.479, 0.422 and 0.358 V at slow, typical and fast, with VOPEN 2.9 to 4.3% above it. The row cell_ratio_drift is met at every corner, within −0.61 to +0.74%. The row cell_ratio_supply is 0.14 and 0.39% at typical and 0.67 and 0.21% at slow (0 and 70 C), but 0.861 and 0.828% at fast against 0.8%, so it stays pending.
+     - VTR is 0.479, 0.422 and 0.358 V at slow, typical and fast, with VOPEN 2.9 to 4.3% above it. The row cell_ratio_drift is met at every corner, within −0.61 to +0.74%. The row cell_ratio_supply is 0.14 and 0.39% at typical and 0.67 and 0.21% at slow (0 and 70 C), but 0.861 and 0.828% at fast against 0.8%, so it stays pending. These figures are of the cell with the 4.9 um capacitor. On the present cell with its 4.0 um capacitor the CI run of commit 4bcf49f printed −1.149 to +1.216% for cell_ratio_drift and up to 1.649% for cell_ratio_supply, both at fast, and both rows are pending (doc/failures/cell-ratio-capacitor.md).
    * - R13
      - b is read at FIRE from the continuous count with tN0 included. SRC is held at its handoff level in reset, and the release replica was resized twice.
      - function bench, b at 16 nA at the words 0, 27 and 63 at every corner; row release_offset.
@@ -248,7 +248,7 @@ The review of the first cut gave the findings R11 to R22. Each line below names 
    * - R18
      - The cell's VTR/VOPEN change between 1.08 and 1.32 V is an own row at 0 and 70 C at every corner.
      - supply row; own row cell_ratio_supply.
-     - The supply row gives the same code at 1.08 and 1.32 V at every corner, 0 LSB against 2 (7 LSB in section 5). The ripple decks of that run and of section 5 started from an operating point half a swing below the mean supply, and at typical they carried no ripple at all (doc/failures/ripple-bench-start.md). With the corrected runner the 24 ripple decks, run outside the sign-off tool, gave the clean code at every phase and corner, and the CI run of commit b60ed59 printed 0 LSB at every corner, against 1. The cell's VTR/VOPEN change between the supply ends is in line R12.
+     - The supply row gives the same code at 1.08 and 1.32 V at every corner, 0 LSB against 2 (7 LSB in section 5). The ripple decks of that run and of section 5 started from an operating point half a swing below the mean supply, and at typical they carried no ripple at all (doc/failures/ripple-bench-start.md). With the corrected runner the 24 ripple decks, run outside the sign-off tool, gave the clean code at every phase and corner, and the CI run of commit b60ed59 printed 0 LSB at every corner, against 1. The cell's VTR/VOPEN change between the supply ends is in line R12. On the extracted ring the CI run of commit 4bcf49f printed a ripple shift of at most 1 LSB (fast) and a supply shift of 3 LSB at slow, which is pending (doc/failures/supply-shift-drawn-ring.md).
    * - R19
      - The agreement bench is to run word 0 at 16, 64 and 255 nA and the mid word at 16 and 64 nA.
      - agreement row.
@@ -302,5 +302,14 @@ Every whole-circuit bench and the mismatch bench's cell part now simulate the ne
    * - code shift between 1.08 and 1.32 V at 128 nA and the mid word, slow
      - ``signoff sim signoff/nunbiasmeter.toml supply --corner slow``
      - 3 LSB (138 and 135) against 2, doc/failures/supply-shift-drawn-ring.md
+   * - average supply power at typical, 255 nA and the mid word, three conversions
+     - ``.ci/run`` on a fresh clone of commit 4bcf49f, power bench
+     - 21.79 uW with 100.00 nA of IREF delivered, inside the limit of 24 uW but above the 16 uW of the budget (11.16 uW on the schematic ring); the cause of the rise has not been traced
+   * - full-scale conversion time, 255 nA and word 0
+     - the same run, conversion bench
+     - 4.704, 5.894 and 3.558 us at typical, slow and fast, inside the 6.5 us of the budget
+   * - CPU time of the whole CI
+     - the same run
+     - 89 minutes on 8 cores with 609 CPU-minutes, against the 45 minutes of the budget; the conversion bench's full-scale conversions took 298, 340 and 314 s of one CPU
 
-The other corners and rows on the drawn ring come from the sign-off run of the whole configuration, which the README's results table shows once it is regenerated from such a run.
+The README's results table was regenerated from the run of commit 4bcf49f, which names the worst figure of every row on the drawn ring. In that run the rows supply_shift, cell_ratio_drift and cell_ratio_supply missed their limits, as doc/failures/supply-shift-drawn-ring.md and doc/failures/cell-ratio-capacitor.md describe, and release_offset still missed at every corner.

@@ -23,7 +23,7 @@ TRIM[5:0] ──────► ┘                              ▲ NRST      S
 | nbm_source | xschem | cascoded cell current source, shared by the ring and, as a second copy, by nbm_delay, holding SRC at its handoff level in reset |
 | nbm_cell | xschem | spiking delay cell whose charge stops on a regenerative VSS-referred decision, with handshake reset |
 | nbm_tapbuf | xschem | tap buffer |
-| nbm_ring | SPICE, drawn | 16 cells, their shared source, 16 tap buffers and the bias decoupling, with estimated wire loads, drawn by a Magic script |
+| nbm_ring | SPICE, drawn | 16 cells, their shared source, 16 tap buffers and the bias decoupling, drawn by a Magic script and simulated as extracted |
 | nbm_core | SPICE | analog top |
 | nbm_control | SystemVerilog | start and abort, loop counters, capture, encoder, saturation, READY |
 | nunbiasmeter | SPICE | nbm_core with nbm_control through d_cosim |
@@ -34,27 +34,28 @@ TRIM[5:0] ──────► ┘                              ▲ NRST      S
 
 The table below was generated from the run `signoff run signoff/nunbiasmeter.toml`. Each figure is the worst
 over the corners and points that the row names. The Source column says whether it
-comes from the schematic on transistors, the RTL or the model.
+comes from the schematic on transistors, the RTL or the model, and names a drawn
+block that the bench simulates as extracted from its layout.
 
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| function_typical | at least 96, at most 160 | 132 | LSB | typical | schematic | met on the schematic |
-| function_corners | at least 96, at most 160 | 133 | LSB | slow | schematic | met on the schematic |
-| code_error_16 | at most 1.64 | 1.361 | LSB | typical temp=0 vdd=1.32 | schematic | met on the schematic |
-| code_error_64 | at most 3.56 | 1.065 | LSB | slow temp=0 vdd=1.08 | schematic | met on the schematic |
-| code_error_255 | at most 11.2 | 0.697 | LSB | typical temp=70 vdd=1.08 | schematic | met on the schematic |
-| conversion_time | at most 8 | 5.8956 | us | slow | schematic | met on the schematic |
-| gain_error_3sigma | at least -25, at most 25 | -23.136 | % | typical, 3sigma of 30 samples | schematic | met on the schematic |
+| function_typical | at least 96, at most 160 | 132 | LSB | typical | schematic, nbm_ring extracted | met on the schematic |
+| function_corners | at least 96, at most 160 | 138 | LSB | slow | schematic, nbm_ring extracted | met on the schematic |
+| code_error_16 | at most 1.64 | 1.32 | LSB | slow temp=0 vdd=1.08 | schematic, nbm_ring extracted | met on the schematic |
+| code_error_64 | at most 3.56 | 1.068 | LSB | slow temp=0 vdd=1.08 | schematic, nbm_ring extracted | met on the schematic |
+| code_error_255 | at most 11.2 | 0.399 | LSB | fast temp=70 vdd=1.08 | schematic, nbm_ring extracted | met on the schematic |
+| conversion_time | at most 8 | 5.8941 | us | slow | schematic, nbm_ring extracted | met on the schematic |
+| gain_error_3sigma | at least -25, at most 25 | 23.793 | % | typical, 3sigma of 30 samples | schematic, nbm_ring extracted | met on the schematic |
 | trim_span_low | at most -30 | -30.391 | % | typical | schematic | met on the schematic |
 | trim_span_high | at least 30 | 31.367 | % | slow | schematic | met on the schematic |
 | trim_step | at most 1 | 0.98597 | % | fast | schematic | met on the schematic |
 | dnl | at most 0.75 |  | LSB |  |  | not measured |
 | inl | at most 2 |  | LSB |  |  | not measured |
-| ripple_shift | at most 1 | 0 | LSB | typical | schematic | met on the schematic |
-| supply_shift | at most 2 | 0 | LSB | typical | schematic | met on the schematic |
-| power | at most 24 | 11.164 | uW | typical | schematic | met on the schematic |
-| standby | at most 10 | 198.33 | nA | fast | schematic | missed on the schematic (stretch) |
-| startup | at most 1 |  | LSB |  |  | not measured |
+| ripple_shift | at most 1 | 1 | LSB | fast | schematic, nbm_ring extracted | met on the schematic |
+| supply_shift | at most 2 | 3 | LSB | slow | schematic, nbm_ring extracted | missed on the schematic |
+| power | at most 24 | 21.792 | uW | typical | schematic, nbm_ring extracted | met on the schematic |
+| standby | at most 10 | 198.53 | nA | fast | schematic, nbm_ring extracted | missed on the schematic (stretch) |
+| startup | at most 1 | 0 | LSB | typical ix=16n | schematic, nbm_ring extracted | met on the schematic |
 | loop_phase_margin | at least 45 | 55.145 | deg | slow ix=255n | schematic | met on the schematic |
 | model_agreement | at most 2 |  | LSB |  |  | not measured |
 | logic_bench | at most 0 | 0 | count | typical | RTL | met |
@@ -66,15 +67,15 @@ comes from the schematic on transistors, the RTL or the model.
 | logic_route | at most 0 |  | count |  |  | not measured |
 | logic_power | no limit |  | uW |  |  | not measured (stretch) |
 | logic_full_scale_end | at most 0 | 0 | count | typical | RTL | met |
-| release_offset | at least 0.35, at most 0.65 | 0.2262 | LSB | fast | schematic | missed on the schematic |
-| pin_levels | at least 0 | 40.5 | mV | slow | schematic | met on the schematic |
-| loop_delay_change | at least -1, at most 1 | 0.4988 | % | typical | schematic | met on the schematic |
-| cell_ratio_drift | at least -1, at most 1 | 0.7407 | % | fast temp=70 vdd=1.32 | schematic | met on the schematic |
-| cell_ratio_supply | at most 0.8 | 0.8613 | % | fast temp=0 | schematic | missed on the schematic |
+| release_offset | at least 0.35, at most 0.65 | -0.1208 | LSB | slow | schematic, nbm_ring extracted | missed on the schematic |
+| pin_levels | at least 0 | 40.5 | mV | slow | schematic, nbm_ring extracted | met on the schematic |
+| loop_delay_change | at least -1, at most 1 | 0.7544 | % | typical | schematic, nbm_ring extracted | met on the schematic |
+| cell_ratio_drift | at least -1, at most 1 | 1.2164 | % | fast temp=70 vdd=1.32 | schematic | missed on the schematic |
+| cell_ratio_supply | at most 0.8 | 1.6489 | % | fast temp=0 | schematic | missed on the schematic |
 
 <!-- end of results -->
 
-The table was generated from the CI run of commit b60ed59 on the schematic ring with its estimated wire loads. Since then every whole-circuit bench and the mismatch bench simulate the ring extracted from its layout, and the generator marks their rows as "schematic, nbm_ring extracted". The table above has not yet been regenerated from such a run. In that run the start-up bench at slow and 255 nA ran past its 30-minute time-out, so the startup row has no figure. Its limit is now 60 minutes, as for the trimmed and supply benches, and `signoff sim signoff/nunbiasmeter.toml startup --corner slow --at ix=255n` then printed 187 for both conversions at word 0, 0 LSB.
+The table was generated from the run of .ci/run on a fresh clone of commit 4bcf49f. In that run every whole-circuit bench and the mismatch bench simulated the ring as extracted from its layout, marked "schematic, nbm_ring extracted", while the trim array, loop and cell ratio benches simulated schematics alone. The whole run took 89 minutes on 8 cores (609 CPU-minutes).
 
 Rows that are not met, and every part of the specification not built yet, are listed in signoff/pending with their figures and reasons.
 

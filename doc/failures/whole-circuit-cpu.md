@@ -38,3 +38,5 @@ The runner now leaves the ring's inert devices out of a copy of the netlist (net
 The settings design bench then compared the deck settings (trap, truncation factor 10, 1 fC) with the reference settings (gear, factor 7, 0.1 fC) on the extracted ring at 16, 64 and 255 nA and word 0, and printed changed_codes = 0 at typical, slow and fast (doc/records/settings.txt, the three corners run side by side). A full-scale conversion there took 258.5, 274.9 and 255.2 s of one CPU at typical, slow and fast with the deck settings, against 528 to 601 s with the reference settings. That is still about three times the budget of 90 s, so the row conversion_cpu stays in signoff/pending after three recorded attempts (sections 3, 4 and 5).
 
 With 1 fC, five of the twelve checks of the trimmed bench at typical and the supply and temperature ends stopped on a too-small time step, at 64 and at 255 nA (`signoff sim signoff/nunbiasmeter.toml trimmed --corner typical` at the four ends). Hand-run copies stopped between 0.07 and 0.55 us after START, and one at 255 nA only after 241 s of CPU. The nine points of the settings bench, the eleven of the supply bench at slow and the start-up run at slow and 255 nA did not stop. The runner therefore repeats a stopped run first with 0.1 fC, the tolerance of doc/failures/ring-decision-time-step.md, and only then with ngspice's own truncation factor of 7, which in the hand-run copies took about twice the CPU time of a factor of 10.
+
+The run of .ci/run on a fresh clone of commit 4bcf49f, with these changes, ended after 89 minutes on 8 cores with 609 CPU-minutes, against the CI budget of 45 minutes. Its conversion bench took 298, 340 and 314 s of one CPU for the full-scale conversion at typical, slow and fast. For most of its first 30 minutes fewer than eight simulations ran, because sign-off gave all eight of its places to trimmed runs, six of which waited for their corner's trim, and the start-up, supply and power benches only started after the trimmed runs had ended. Sign-off now runs half as many benches again as there are cores, and a trim's verify runs beside its two neighbouring words, so that a step of the procedure finds its reading already taken.
