@@ -9,7 +9,6 @@
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -35,12 +34,9 @@ def body():
         print(f"vopen_{name} = {figures['vopen']:.5f}")
         return figures[FIGURE]
 
-    # Every point at once, each once
-    points = [TRIM_POINT, (vdd, temp)] + [(end, temp) for end in ENDS]
-    unique = list(dict.fromkeys(points))
-    with ThreadPoolExecutor(max_workers=len(unique)) as pool:
-        ratios = dict(zip(unique, pool.map(lambda point: ratio(*point), unique)))
-    reference, point, low, high = (ratios[point] for point in points)
+    reference = ratio(*TRIM_POINT)
+    point = ratio(vdd, temp)
+    low, high = (ratio(end, temp) for end in ENDS)
     print(f"ratio_change_pct = {(point / reference - 1) * 100:.4f}")
     print(f"ratio_supply_pct = {abs(high - low) / reference * 100:.4f}")
 
