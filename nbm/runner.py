@@ -286,6 +286,7 @@ def run_deck(text, folder, name, needed):
     out_path, err_path = folder / f"{name}.out", folder / f"{name}.err"
     with open(out_path, "w") as out, open(err_path, "w") as err:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=err)
+        # wait4 reaps the process for its CPU time, so Popen is told its exit code.
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     stdout, stderr = out_path.read_text(), err_path.read_text()
@@ -371,9 +372,12 @@ def active_netlist(netlist, folder):
             devices[-1].append(line)
         else:
             devices.append([line])
-    kept = [line for device in devices if not inert(" ".join(part.lstrip("+") for part in device))
-            for line in device]
-    dropped = sum(1 for device in devices if inert(" ".join(part.lstrip("+") for part in device)))
+    kept, dropped = [], 0
+    for device in devices:
+        if inert(" ".join(part.lstrip("+") for part in device)):
+            dropped += 1
+        else:
+            kept += device
     path = Path(folder) / "netlist_active.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(f"* {netlist} with {dropped} devices of nbm_ring that have every terminal "
