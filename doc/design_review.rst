@@ -226,9 +226,9 @@ The review of the first cut gave the findings R11 to R22. Each line below names 
      - cell_delay and neuron design benches; own rows cell_ratio_drift and cell_ratio_supply.
      - VTR is 0.479, 0.422 and 0.358 V at slow, typical and fast, with VOPEN 2.9 to 4.3% above it. The row cell_ratio_drift is met at every corner, within −0.61 to +0.74%. The row cell_ratio_supply is 0.14 and 0.39% at typical and 0.67 and 0.21% at slow (0 and 70 C), but 0.861 and 0.828% at fast against 0.8%, so it stays pending. These figures are of the cell with the 4.9 um capacitor. On the present cell with its 4.0 um capacitor the CI run of commit 4bcf49f printed −1.149 to +1.216% for cell_ratio_drift and up to 1.649% for cell_ratio_supply, both at fast, and both rows are pending (doc/failures/cell-ratio-capacitor.md).
    * - R13
-     - b is read at FIRE from the continuous count with tN0 included. SRC is held at its handoff level in reset, and the release replica was resized twice.
+     - b is read at FIRE from the continuous count with tN0 included, scaled by the mean delay of the elapsed cells after the first. SRC is held at its handoff level in reset, and the release replica was resized three times, last to 3.75 um for the drawn ring.
      - function bench, b at 16 nA at the words 0, 27 and 63 at every corner; row release_offset.
-     - b is 0.396, 0.539 and 0.619 at typical and 0.367, 0.450 and 0.491 at slow, but 0.226, 0.499 and 0.690 at fast, so the row is missed and stays pending (doc/failures/release-offset.md). tN0 is 1.2 to 2.6 ns, under 0.25 tD at every corner.
+     - On the schematic ring with the former replica b was 0.396, 0.539 and 0.619 at typical and 0.367, 0.450 and 0.491 at slow, but 0.226, 0.499 and 0.690 at fast. On the extracted ring with the 3.75 um replica the function bench (``signoff sim signoff/nunbiasmeter.toml function`` at each corner) prints 0.475, 0.533 and 0.582 at typical, 0.442, 0.445 and 0.428 at slow and 0.379, 0.417 and 0.615 at fast, inside 0.35 to 0.65, and the row is met (doc/failures/release-offset.md, section 5). tN0 is 1.16 to 2.69 ns, under 0.25 tD at every corner.
    * - R14
      - The bias lines that set IC carry no trip load and are decoupled to VDD by 0.5 pF each; SRC is held at its handoff level in reset.
      - function bench, own row loop_delay_change.
@@ -289,7 +289,7 @@ Every whole-circuit bench and the mismatch bench's cell part now simulate the ne
      - +0.76%, against ±1%
    * - count offset b at 16 nA, words 0, 27 and 63, typical
      - the same run
-     - 0.265, 0.529 and 0.414, so word 0 misses 0.35 to 0.65 at typical as well
+     - 0.265, 0.529 and 0.414, so word 0 missed 0.35 to 0.65 at typical as well; with the 3.75 um replica and the reading scaled by the mean cell delay, 0.475, 0.533 and 0.582 (line R13)
    * - mismatch bench at its nominal sample, typical
      - ``signoff sim signoff/nunbiasmeter.toml mismatch --corner typical --samples 0``
      - code 129.42 at 128 nA, +1.11%

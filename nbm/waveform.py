@@ -105,7 +105,9 @@ def timing(taps, release, neuron_release, decision, fire):
     taps holds the rise times of each of the sixteen taps; release is the
     ring's release, neuron_release the neuron's, decision the neuron trip
     stage's crossing and fire the FIRE edge. The cell delay that scales the
-    count is the last one before FIRE."""
+    count is the mean of the elapsed cells after the first, because the drawn
+    ring's cells differ by a few percent, and one cell's delay would move the
+    offset by that share of the whole ramp."""
     if len(taps) != TAPS:
         raise WaveformError(f"expected {TAPS} taps, got {len(taps)}")
     if not release <= neuron_release <= decision <= fire:
@@ -116,9 +118,9 @@ def timing(taps, release, neuron_release, decision, fire):
         raise WaveformError(f"only {rises.size} tap rises before FIRE, fewer than two")
 
     # Count at FIRE
-    local = rises[-1] - rises[-2]
-    count = rises.size + (fire - rises[-1]) / local
-    ramp = (decision - neuron_release) / local
+    delay = (rises[-1] - rises[0]) / (rises.size - 1)
+    count = rises.size + (fire - rises[-1]) / delay
+    ramp = (decision - neuron_release) / delay
     one = first_after(taps[1], release, "rise of tap 1")
 
     # Loops on tap 0, which holds the parked pulse at the release
@@ -129,5 +131,5 @@ def timing(taps, release, neuron_release, decision, fire):
         last_loop = (zero[-1] - zero[-2]) / TAPS * 1e9
 
     return Timing(count=count, offset=count - ramp, ramp=ramp,
-                  latency_ns=(fire - decision) * 1e9, first_cell=(one - release) / local,
+                  latency_ns=(fire - decision) * 1e9, first_cell=(one - release) / delay,
                   first_loop_ns=first_loop, last_loop_ns=last_loop)

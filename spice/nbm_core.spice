@@ -3,8 +3,8 @@
 * Analog top of the bias-current monitor
 * ============================================================================
 * The ring and the neuron are released by the same NRST. The neuron's release
-* passes a half-size replica cell, so it starts half a cell delay after the
-* ring and the quantization is centred by +0.5 LSB.
+* passes a replica cell, sized so that the count at FIRE, with the ring's
+* longer first cell and the neuron's latency, is centred by +0.5 LSB.
 
 .subckt nbm_core VDD VSS EN IX IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + NRST FIRE T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15

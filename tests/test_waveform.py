@@ -67,6 +67,14 @@ def test_a_late_neuron_release_lowers_the_offset():
     assert early.offset - late.offset == pytest.approx(-0.6)
 
 
+def test_unequal_cells_scale_the_count_by_their_mean():
+    delays = [CELL] + [1.05 * CELL, 0.95 * CELL] * 18
+    fire = RELEASE + 37.3 * CELL
+    result = waveform.timing(ring(37, delays), RELEASE, RELEASE + 0.5 * CELL, fire - 0.2 * CELL, fire)
+    assert result.count == pytest.approx(37.3)
+    assert result.offset == pytest.approx(0.7)
+
+
 def test_a_long_first_cell_shows_in_the_first_cell_alone():
     delays = [2 * CELL] + [CELL] * 40
     fire = RELEASE + 38.5 * CELL

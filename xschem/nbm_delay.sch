@@ -6,7 +6,7 @@ S {}
 E {}
 T {============================================================
 nbm_delay
-Release replica, a cell with half the capacitor
+Release replica, a cell with its own capacitor
 ============================================================} -300 -300 0 0 0.3 0.3 {}
 T {Ports} -300 -80 0 0 0.3 0.3 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
@@ -41,10 +41,10 @@ C {lab_pin.sym} 80 350 0 0 {name=l6 lab=charge_enable}
 C {lab_pin.sym} 120 380 0 0 {name=l7 lab=ramp}
 C {lab_pin.sym} 120 350 0 0 {name=l8 lab=VSS}
 T {small channel on the ramp, L 0.25u for slow headroom} 150 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=Cdelay model=cap_cmim w=2.7e-6 l=2.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=Cdelay model=cap_cmim w=3.75e-6 l=3.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 570 0 0 {name=l9 lab=ramp}
 C {lab_pin.sym} 100 630 0 0 {name=l10 lab=VSS}
-T {about 0.37 of CD with the node's devices, which with the fixed latencies of the replica and the neuron puts b near 0.5 over the words} 150 590 0 0 0.2 0.2 {}
+T {3.75 um: b from 0.38 to 0.62 at 16 nA over the words and corners on the extracted ring, where the first cell runs 1.12 to 1.37 cell delays} 150 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 850 0 0 {name=Mclear l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}

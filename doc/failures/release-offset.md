@@ -15,3 +15,17 @@ Not fixed yet. The row release_offset stands in signoff/pending with this figure
 ## 4 Measured at FIRE
 
 The offset is now read at FIRE from the continuous count, the elapsed tap edges plus the fraction of a cell delay at FIRE, so the neuron's firing latency tN0 is included. SRC is held at its handoff level in reset, the release replica's source is held on its diode once the replica has decided, and the replica capacitor was sized for b near 0.5 (two attempts, a half-size replica and then a 2.7 um square one). The function bench (16 nA, schematic) then printed b of 0.396, 0.539 and 0.619 at the words 0, 27 and 63 at typical, within 0.35 to 0.65, but 0.226, 0.499 and 0.690 at fast. The spread over the words comes from the first cell, whose delay in cell delays falls from 1.11 at word 0 to 0.91 at word 63 at fast while tN0 stays between 1.6 and 2.6 ns, so no single replica size centres all three words. The row stays in signoff/pending. The first cell must track the later ones over the trim range before the replica can centre b at every corner.
+
+## 5 Drawn ring
+
+On the extracted ring the CI run of commit 4bcf49f printed b of 0.261, 0.585 and 0.418 at typical, 0.178, −0.121 and 0.357 at slow and 0.119, 0.447 and 0.532 at fast. The scatter over the words came mostly from the reading. The count and the ramp were scaled by the last cell delay before FIRE, and the cell delays in these runs differ by up to 5% from one another, so the choice of that one cell moved b by up to 0.3 LSB at a ramp of 13 to 24 cell delays. The same waveforms scaled by the mean delay of the elapsed cells after the first gave b of 0.14 to 0.45, low at every corner.
+
+The reading now scales by that mean delay (nbm/waveform.py, with a test of a ring whose cells alternate ±5%). The third attempt then sized the replica capacitor on hand-run copies of the function bench's 16 nA decks with the extracted ring, at 1.8, 3.5, 3.6, 3.75 and 3.85 um against 2.7 um. A larger replica releases the neuron later and raises b by about 0.04 LSB for each um² of the capacitor. At 3.75 um the function bench (`signoff sim signoff/nunbiasmeter.toml function` at each corner) printed the figures below, all inside 0.35 to 0.65.
+
+| Corner  | b at word 0 | b at word 27 | b at word 63 | tN0, ns   |
+|---------|-------------|--------------|--------------|-----------|
+| typical | 0.475       | 0.533        | 0.582        | 1.40–1.54 |
+| slow    | 0.442       | 0.445        | 0.428        | 1.16–1.20 |
+| fast    | 0.379       | 0.417        | 0.615        | 1.29–2.69 |
+
+The margins at fast are 0.03 LSB at word 0 and 0.035 LSB at word 63, because the first cell still runs 1.37 cell delays at word 0 and 1.17 at word 63 there. A first cell that tracks the later ones over the trim range would widen them.
