@@ -228,7 +228,7 @@ The review of the first cut gave the findings R11 to R22. Each line below names 
    * - R13
      - b is read at FIRE from the continuous count with tN0 included, scaled by the mean delay of the elapsed cells after the first. SRC is held at its handoff level in reset, and the release replica was resized three times, last to 3.75 um for the drawn ring.
      - function bench, b at 16 nA at the words 0, 27 and 63 at every corner; row release_offset.
-     - On the schematic ring with the former replica b was 0.396, 0.539 and 0.619 at typical and 0.367, 0.450 and 0.491 at slow, but 0.226, 0.499 and 0.690 at fast. On the extracted ring with the 3.75 um replica the function bench (``signoff sim signoff/nunbiasmeter.toml function`` at each corner) prints 0.475, 0.533 and 0.582 at typical, 0.442, 0.445 and 0.428 at slow and 0.379, 0.417 and 0.615 at fast, inside 0.35 to 0.65, and the row is met (doc/failures/release-offset.md, section 5). tN0 is 1.16 to 2.69 ns, under 0.25 tD at every corner.
+     - On the schematic ring with the former replica b was 0.396, 0.539 and 0.619 at typical and 0.367, 0.450 and 0.491 at slow, but 0.226, 0.499 and 0.690 at fast. On the extracted ring with the 3.75 um replica and the 0.45 um Mswitch_trip the function bench (``signoff sim signoff/nunbiasmeter.toml function --corner typical,slow,fast``) prints 0.484, 0.537 and 0.578 at typical, 0.477, 0.501 and 0.499 at slow and 0.404, 0.515 and 0.557 at fast, inside 0.35 to 0.65, and the row is met (doc/failures/release-offset.md, section 5). tN0 is 0.73 to 2.88 ns, under 0.25 tD at every corner.
    * - R14
      - The bias lines that set IC carry no trip load and are decoupled to VDD by 0.5 pF each; SRC is held at its handoff level in reset.
      - function bench, own row loop_delay_change.
@@ -248,7 +248,7 @@ The review of the first cut gave the findings R11 to R22. Each line below names 
    * - R18
      - The cell's VTR/VOPEN change between 1.08 and 1.32 V is an own row at 0 and 70 C at every corner.
      - supply row; own row cell_ratio_supply.
-     - The supply row gives the same code at 1.08 and 1.32 V at every corner, 0 LSB against 2 (7 LSB in section 5). The ripple decks of that run and of section 5 started from an operating point half a swing below the mean supply, and at typical they carried no ripple at all (doc/failures/ripple-bench-start.md). With the corrected runner the 24 ripple decks, run outside the sign-off tool, gave the clean code at every phase and corner, and the CI run of commit b60ed59 printed 0 LSB at every corner, against 1. The cell's VTR/VOPEN change between the supply ends is in line R12. On the extracted ring the CI run of commit 4bcf49f printed a ripple shift of at most 1 LSB (fast) and a supply shift of 3 LSB at slow, which is pending (doc/failures/supply-shift-drawn-ring.md).
+     - The supply row gives the same code at 1.08 and 1.32 V at every corner, 0 LSB against 2 (7 LSB in section 5). The ripple decks of that run and of section 5 started from an operating point half a swing below the mean supply, and at typical they carried no ripple at all (doc/failures/ripple-bench-start.md). With the corrected runner the 24 ripple decks, run outside the sign-off tool, gave the clean code at every phase and corner, and the CI run of commit b60ed59 printed 0 LSB at every corner, against 1. The cell's VTR/VOPEN change between the supply ends is in line R12. On the extracted ring the CI run of commit 4bcf49f printed a ripple shift of at most 1 LSB (fast) and a supply shift of 3 LSB at slow. With Mswitch_trip 0.45 um wide the supply bench at slow (``signoff sim signoff/nunbiasmeter.toml supply --corner slow``) printed 1 LSB for both, within their limits (doc/failures/supply-shift-drawn-ring.md).
    * - R19
      - The agreement bench is to run word 0 at 16, 64 and 255 nA and the mid word at 16 and 64 nA.
      - agreement row.
@@ -280,16 +280,16 @@ Every whole-circuit bench and the mismatch bench's cell part now simulate the ne
      - Result
    * - ring_dnl and mean cell delay, extracted ring
      - ``signoff run -j 2 signoff/nbm_ring.toml``, SIGNOFF PASS
-     - 0.0315, 0.0234 and 0.0426 LSB; 18.22, 21.71 and 14.59 ns at typical, slow and fast
+     - 0.0315, 0.0234 and 0.0426 LSB; 18.22, 21.71 and 14.59 ns at typical, slow and fast; with Mswitch_trip 0.45 um wide (``signoff run signoff/nbm_ring.toml``, SIGNOFF PASS) 0.0303, 0.0233 and 0.0416 LSB and 18.77, 22.47 and 15.04 ns
    * - code at 128 nA and the mid word, typical
      - ``signoff sim signoff/nunbiasmeter.toml function --corner typical``
-     - 132 (132 on the schematic ring)
+     - 132 (132 on the schematic ring); 129 with the 0.45 um Mswitch_trip
    * - last-loop against first-loop cell delay, typical
      - the same run
-     - +0.76%, against ±1%
+     - +0.76%, against ±1%; +0.71% with the 0.45 um Mswitch_trip
    * - count offset b at 16 nA, words 0, 27 and 63, typical
      - the same run
-     - 0.265, 0.529 and 0.414, so word 0 missed 0.35 to 0.65 at typical as well; with the 3.75 um replica and the reading scaled by the mean cell delay, 0.475, 0.533 and 0.582 (line R13)
+     - 0.265, 0.529 and 0.414, so word 0 missed 0.35 to 0.65 at typical as well; with the 3.75 um replica, the 0.45 um Mswitch_trip and the reading scaled by the mean cell delay, 0.484, 0.537 and 0.578 (line R13)
    * - mismatch bench at its nominal sample, typical
      - ``signoff sim signoff/nunbiasmeter.toml mismatch --corner typical --samples 0``
      - code 129.42 at 128 nA, +1.11%
@@ -301,7 +301,7 @@ Every whole-circuit bench and the mismatch bench's cell part now simulate the ne
      - 258.5, 274.9 and 255.2 s at typical, slow and fast, against the 90 s of the budget
    * - code shift between 1.08 and 1.32 V at 128 nA and the mid word, slow
      - ``signoff sim signoff/nunbiasmeter.toml supply --corner slow``
-     - 3 LSB (138 and 135) against 2, doc/failures/supply-shift-drawn-ring.md
+     - 3 LSB (138 and 135) against 2; with Mswitch_trip 0.45 um wide, 1 LSB (133 and 132), doc/failures/supply-shift-drawn-ring.md
    * - average supply power at typical, 255 nA and the mid word, three conversions
      - ``.ci/run`` on a fresh clone of commit 4bcf49f, power bench
      - 21.79 uW with 100.00 nA of IREF delivered, inside the limit of 24 uW but above the 16 uW of the budget (11.16 uW on the schematic ring); the cause of the rise has not been traced

@@ -32,7 +32,7 @@ set cell_devices {
     enable_prev   sg13_lv_nmos  0.15  0.13  1  reset_middle   PREV           charge_enable
     enable_n      sg13_lv_nmos  0.15  0.13  1  charge_enable  TAP            VSS
     switch_prev   sg13_lv_nmos  0.3   0.5   1  SRC            PREV           switch_middle
-    switch_trip   sg13_lv_nmos  0.15  0.25  1  switch_middle  charge_enable  ramp
+    switch_trip   sg13_lv_nmos  0.45  0.25  1  switch_middle  charge_enable  ramp
     ramp_reset    sg13_lv_nmos  0.3   0.13  1  LAUNCH         NRST_B         ramp
     clear         sg13_lv_nmos  0.3   0.13  1  VSS            NEXT           ramp
     trip          sg13_lv_nmos  0.5   0.3   2  VSS            ramp           trip

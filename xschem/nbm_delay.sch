@@ -33,18 +33,18 @@ C {lab_pin.sym} 80 100 0 0 {name=l2 lab=PREV}
 C {lab_pin.sym} 120 130 0 0 {name=l3 lab=switch_middle}
 C {lab_pin.sym} 120 100 0 0 {name=l4 lab=VSS}
 T {L 0.5u: lower VT, passes IC at slow 1.08 V} 150 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 350 0 0 {name=Mswitch_trip l=0.25u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 350 0 0 {name=Mswitch_trip l=0.25u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.153p ad=0.153p ps=1.58u pd=1.58u}
 C {lab_pin.sym} 120 320 0 0 {name=l5 lab=switch_middle}
 C {lab_pin.sym} 80 350 0 0 {name=l6 lab=charge_enable}
 C {lab_pin.sym} 120 380 0 0 {name=l7 lab=ramp}
 C {lab_pin.sym} 120 350 0 0 {name=l8 lab=VSS}
-T {small channel on the ramp, L 0.25u for slow headroom} 150 340 0 0 0.2 0.2 {}
+T {L 0.25u for slow headroom; 0.45u wide, so that at slow and 1.08 V the ramp keeps its slope up to the decision and the overshoot does not move with VDD} 150 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=Cdelay model=cap_cmim w=3.75e-6 l=3.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 570 0 0 {name=l9 lab=ramp}
 C {lab_pin.sym} 100 630 0 0 {name=l10 lab=VSS}
-T {3.75 um: b from 0.38 to 0.62 at 16 nA over the words and corners on the extracted ring, where the first cell runs 1.12 to 1.37 cell delays} 150 590 0 0 0.2 0.2 {}
+T {3.75 um: b from 0.40 to 0.58 at 16 nA over the words and corners on the extracted ring, where the first cell runs 1.12 to 1.37 cell delays} 150 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 850 0 0 {name=Mclear l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}

@@ -48,15 +48,15 @@ VBT, VBP and VBPC are each decoupled to VDD by one cap_cmim of 16 x 20.5 um, abo
 
 ## 5 Results
 
-The table below gives the sign-off of `signoff run -j 2 signoff/nbm_ring.toml`, on the layout of `make layout` and the netlist that Magic extracts from it. The ring bench biases the extracted ring from the schematic of nbm_bias at word 27, fed by an ideal 100 nA, and measures 31 cell delays over two loops. Mismatch was not simulated.
+The table below gives the sign-off of `signoff run signoff/nbm_ring.toml` on the cell with its 0.45 um Mswitch_trip, on the layout of `make layout` and the netlist that Magic extracts from it. The ring bench biases the extracted ring from the schematic of nbm_bias at word 27, fed by an ideal 100 nA, and measures 31 cell delays over two loops. Mismatch was not simulated.
 
 | Check | Result |
 |---|---|
 | drc | no violation in the kit's KLayout decks (antenna and density rules not run) |
 | lvs | 361 devices and 22 ports match |
-| ring_dnl, typical | 0.0315 LSB, limit 0.75 |
-| ring_dnl, slow | 0.0234 LSB |
-| ring_dnl, fast | 0.0426 LSB |
+| ring_dnl, typical | 0.0303 LSB, limit 0.75 |
+| ring_dnl, slow | 0.0233 LSB |
+| ring_dnl, fast | 0.0416 LSB |
 | fault ring_half_cap | caught by lvs, cap_cmim area 8 um² in the layout against 16 um² |
 | last line | SIGNOFF PASS |
 
@@ -64,19 +64,19 @@ The same run's ring bench gives the mean cell delay, the shortest and longest of
 
 | Corner | Mean delay (ns) | Shortest (ns) | Longest (ns) | First delay (ns) | Period (ns) |
 |---|---|---|---|---|---|
-| typical | 18.22 | 17.65 | 18.58 | 21.71 | 292.4 |
-| slow | 21.71 | 21.21 | 22.07 | 28.67 | 347.9 |
-| fast | 14.59 | 13.97 | 15.11 | 18.83 | 232.8 |
+| typical | 18.77 | 18.20 | 19.13 | 21.05 | 300.5 |
+| slow | 22.47 | 21.95 | 22.84 | 27.17 | 359.8 |
+| fast | 15.04 | 14.42 | 15.59 | 18.04 | 240.1 |
 
-The first delay runs from the release line to the second tap output and so holds the release driver and one tap buffer, which the tap-to-tap delays do not. It is left out of the mean. The second loop's mean delay is 0.58% above the first's at typical (18.27 against 18.17 ns), 0.27% at slow and 0.62% below it at fast. Cell 10, the third cell of the second row, is the shortest at every corner. At slow the ring bench's operating point converged only through ngspice's transient fallback, which the run notes.
+The first delay runs from the release line to the second tap output and so holds the release driver and one tap buffer, which the tap-to-tap delays do not. It is left out of the mean. The second loop's mean delay is 0.54% above the first's at typical (18.82 against 18.72 ns), 0.44% at slow and 0.75% below it at fast. Cell 10, the third cell of the second row, is the shortest at every corner. The ring bench's operating point converged through ngspice's dynamic gmin stepping at every corner.
 
 The wiring capacitance of each net, summed from the capacitors of build/extracted/nbm_ring.spice written by `signoff extract signoff/nbm_ring.toml nbm_ring`, is given below. The extraction holds 1290 fF of wiring in all.
 
 | Net | Extracted wiring (fF) |
 |---|---|
-| ramp, each cell | 6.34 to 6.52 |
-| trip, each cell | 6.41 to 6.61 |
-| charge_enable, each cell | 4.70 to 4.72 |
+| ramp, each cell | 6.37 to 6.56 |
+| trip, each cell | 6.42 to 6.61 |
+| charge_enable, each cell | 4.73 to 4.75 |
 | tap, each cell | 28.02 to 29.45 |
 | SRC | 42.95 |
 | NRST_B | 206.0 |
@@ -94,7 +94,7 @@ A changed nbm_cell is redrawn by editing the script's device table and track lis
 2. Add every new net of the cell to cell_tracks, at a free track or a new one. Keep a free track beside ramp, and keep ramp, trip and charge_enable apart from the release lines.
 3. A new port that runs along the rows goes into trunks (to the spine) or shared (cells and buffers only), into tapbuf_tracks at the same track as in cell_tracks, and into the port list of spice/nbm_ring.spice. A net in dropped leaves the cells' bottom row downwards to a band line. The spine, the dummies and the port label follow from trunks and spine_nets. A new line that needs decoupling needs its own capacitor in the script's decoupling block at the right end.
 4. Raise row_height(n) or row_height(p) if a new device is taller than its row.
-5. Run `make layout`, `signoff extract signoff/nbm_ring.toml nbm_ring` and `signoff run -j 2 signoff/nbm_ring.toml`.
+5. Run `make layout`, which extracts the ring, and `signoff run signoff/nbm_ring.toml`.
 
 The pin positions, the fold, the dummies and the buffers follow from the new cell width. The script stops with an error when a net has no track, a device is taller than its row, a trunk lies on another track in the buffer than in the cell, a pin meets a Metal4 riser of the cell, the pins no longer fit the cell, or the SRC line of the eighth cell meets the fold. Other shorts show in the extraction.
 

@@ -20,12 +20,12 @@ The offset is now read at FIRE from the continuous count, the elapsed tap edges 
 
 On the extracted ring the CI run of commit 4bcf49f printed b of 0.261, 0.585 and 0.418 at typical, 0.178, −0.121 and 0.357 at slow and 0.119, 0.447 and 0.532 at fast. The scatter over the words came mostly from the reading. The count and the ramp were scaled by the last cell delay before FIRE, and the cell delays in these runs differ by up to 5% from one another, so the choice of that one cell moved b by up to 0.3 LSB at a ramp of 13 to 24 cell delays. The same waveforms scaled by the mean delay of the elapsed cells after the first gave b of 0.14 to 0.45, low at every corner.
 
-The reading now scales by that mean delay (nbm/waveform.py, with a test of a ring whose cells alternate ±5%). The third attempt then sized the replica capacitor on hand-run copies of the function bench's 16 nA decks with the extracted ring, at 1.8, 3.5, 3.6, 3.75 and 3.85 um against 2.7 um. A larger replica releases the neuron later and raises b by about 0.04 LSB for each um² of the capacitor. At 3.75 um the function bench (`signoff sim signoff/nunbiasmeter.toml function` at each corner) printed the figures below, all inside 0.35 to 0.65.
+The reading now scales by that mean delay (nbm/waveform.py, with a test of a ring whose cells alternate ±5%). The third attempt then sized the replica capacitor on hand-run copies of the function bench's 16 nA decks with the extracted ring, at 1.8, 3.5, 3.6, 3.75 and 3.85 um against 2.7 um. A larger replica releases the neuron later and raises b by about 0.04 LSB for each um² of the capacitor. At 3.75 um the function bench (`signoff sim signoff/nunbiasmeter.toml function` at each corner) printed b from 0.379 (fast, word 0) to 0.615 (fast, word 63). After Mswitch_trip was widened to 0.45 um in the cell and in the replica, for the supply shift that the failure note "Whole circuit: the drawn ring's code moved 3 LSB over the supply at slow" describes, the same bench printed the figures below, all inside 0.35 to 0.65.
 
 | Corner  | b at word 0 | b at word 27 | b at word 63 | tN0, ns   |
 |---------|-------------|--------------|--------------|-----------|
-| typical | 0.475       | 0.533        | 0.582        | 1.40–1.54 |
-| slow    | 0.442       | 0.445        | 0.428        | 1.16–1.20 |
-| fast    | 0.379       | 0.417        | 0.615        | 1.29–2.69 |
+| typical | 0.484       | 0.537        | 0.578        | 1.19–1.30 |
+| slow    | 0.477       | 0.501        | 0.499        | 0.73–1.23 |
+| fast    | 0.404       | 0.515        | 0.557        | 1.55–2.88 |
 
-The margins at fast are 0.03 LSB at word 0 and 0.035 LSB at word 63, because the first cell still runs 1.37 cell delays at word 0 and 1.17 at word 63 there. A first cell that tracks the later ones over the trim range would widen them.
+The least margin is 0.054 LSB, at fast and word 0, where the first cell still runs 1.37 cell delays against 1.17 at word 63. A first cell that tracks the later ones over the trim range would widen it.
