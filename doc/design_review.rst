@@ -224,7 +224,7 @@ The review of the first cut gave the findings R11 to R22. Each line below names 
    * - R12
      - The charge stops on a regenerative decision referred to VSS (VTR about 0.42 V, trip gate under 2 fF), the trip load sits on its own line VBT and is cut once the cell has decided, and the neuron uses the same trip devices.
      - cell_delay and neuron design benches; own rows cell_ratio_drift and cell_ratio_supply.
-     - VTR is 0.479, 0.422 and 0.358 V at slow, typical and fast, with VOPEN 2.9 to 4.3% above it. The row cell_ratio_drift is met at every corner, within −0.61 to +0.74%. The row cell_ratio_supply is 0.14 and 0.39% at typical and 0.67 and 0.21% at slow (0 and 70 C), but 0.861 and 0.828% at fast against 0.8%, so it stays pending. These figures are of the cell with the 4.9 um capacitor. On the present cell with its 4.0 um capacitor the CI run of commit 4bcf49f printed −1.149 to +1.216% for cell_ratio_drift and up to 1.649% for cell_ratio_supply, both at fast, and both rows are pending (doc/failures/cell-ratio-capacitor.md).
+     - VTR is 0.479, 0.422 and 0.358 V at slow, typical and fast, with VOPEN 2.9 to 4.3% above it. The row cell_ratio_drift is met at every corner, within −0.61 to +0.74%. The row cell_ratio_supply is 0.14 and 0.39% at typical and 0.67 and 0.21% at slow (0 and 70 C), but 0.861 and 0.828% at fast against 0.8%, so it stays pending. These figures are of the cell with the 4.9 um capacitor. On the cell with its 4.0 um capacitor the CI run of commit 4bcf49f printed −1.149 to +1.216% for cell_ratio_drift and up to 1.649% for cell_ratio_supply, both at fast. With Mswitch_trip widened to 0.45 um the CI run of commit 79d8adc printed −1.862 to +2.822% and up to 3.563%, both at fast, and both rows are pending (doc/failures/cell-ratio-capacitor.md).
    * - R13
      - b is read at FIRE from the continuous count with tN0 included, scaled by the mean delay of the elapsed cells after the first. SRC is held at its handoff level in reset, and the release replica was resized three times, last to 3.75 um for the drawn ring.
      - function bench, b at 16 nA at the words 0, 27 and 63 at every corner; row release_offset.
@@ -244,7 +244,7 @@ The review of the first cut gave the findings R11 to R22. Each line below names 
    * - R17
      - The trim procedure verifies at 192 nA, and its tests add dies at +30% and +37% that trim to low words, with every earlier case kept.
      - tests/test_trim.py; trimmed rows.
-     - The tests pass. The trimmed bench sets word 28 at typical and slow and 29 at fast. Its worst errors are 1.361 LSB at 16 nA (typical, 0 C, 1.32 V), 1.065 LSB at 64 nA (slow, 0 C, 1.08 V) and 0.697 LSB at 255 nA (typical, 70 C, 1.08 V), against 1.64, 3.56 and 11.2.
+     - The tests pass. The trimmed bench sets word 28 at typical and slow and 29 at fast. Its worst errors are 1.361 LSB at 16 nA (typical, 0 C, 1.32 V), 1.065 LSB at 64 nA (slow, 0 C, 1.08 V) and 0.697 LSB at 255 nA (typical, 70 C, 1.08 V), against 1.64, 3.56 and 11.2. On the extracted ring with the 0.45 um Mswitch_trip (CI run of commit 79d8adc) it sets word 31 at typical, 28 at slow and 35 at fast, and the worst errors are 1.475 LSB at 16 nA (slow, 70 C, 1.32 V), 1.066 LSB at 64 nA (slow, 0 C, 1.08 V) and 0.796 LSB at 255 nA (fast, 0 C, 1.32 V).
    * - R18
      - The cell's VTR/VOPEN change between 1.08 and 1.32 V is an own row at 0 and 70 C at every corner.
      - supply row; own row cell_ratio_supply.
@@ -260,7 +260,7 @@ The review of the first cut gave the findings R11 to R22. Each line below names 
    * - R21
      - The trip load is cut once a cell has decided, and the release replica's source is held on its diode once the replica has decided.
      - power row at typical with the delivered IREF.
-     - The average supply power at typical, with 100.00 nA of IREF delivered, is 11.16 uW against 24 uW (16.64 uW in section 5). The supply current with EN low is 198 nA at fast against the stretch goal of 10 nA (406 nA in section 5). It has not been worked on yet, and its source has not been measured.
+     - The average supply power at typical, with 100.00 nA of IREF delivered, is 11.16 uW against 24 uW (16.64 uW in section 5). The supply current with EN low is 198 nA at fast against the stretch goal of 10 nA (406 nA in section 5), and 203 nA in the CI run of commit 79d8adc. It has not been worked on yet, and its source has not been measured.
    * - R22
      - Each tap and FIRE drives one sg13g2_inv_1 standing for the logic's input, and the mismatch bench biases every part from nbm_bias.
      - function and mismatch benches.
@@ -304,12 +304,12 @@ Every whole-circuit bench and the mismatch bench's cell part now simulate the ne
      - 3 LSB (138 and 135) against 2; with Mswitch_trip 0.45 um wide, 1 LSB (133 and 132), doc/failures/supply-shift-drawn-ring.md
    * - average supply power at typical, 255 nA and the mid word, three conversions
      - ``.ci/run`` on a fresh clone of commit 4bcf49f, power bench
-     - 21.79 uW with 100.00 nA of IREF delivered, inside the limit of 24 uW but above the 16 uW of the budget (11.16 uW on the schematic ring); the cause of the rise has not been traced
+     - 21.79 uW with 100.00 nA of IREF delivered, inside the limit of 24 uW but above the 16 uW of the budget (11.16 uW on the schematic ring); the cause of the rise has not been traced; 21.57 uW in the CI run of commit 79d8adc
    * - full-scale conversion time, 255 nA and word 0
      - the same run, conversion bench
-     - 4.704, 5.894 and 3.558 us at typical, slow and fast, inside the 6.5 us of the budget
+     - 4.704, 5.894 and 3.558 us at typical, slow and fast, inside the 6.5 us of the budget; in the CI run of commit 79d8adc the later READY of the row's two conversions came 4.714, 5.904 and 3.666 us after START
    * - CPU time of the whole CI
      - the same run
-     - 89 minutes on 8 cores with 609 CPU-minutes, against the 45 minutes of the budget; the conversion bench's full-scale conversions took 298, 340 and 314 s of one CPU
+     - 89 minutes on 8 cores with 609 CPU-minutes, against the 45 minutes of the budget; the conversion bench's full-scale conversions took 298, 340 and 314 s of one CPU. The CI run of commit 79d8adc took 108 minutes with 750 CPU-minutes, and its full-scale conversions 375, 394 and 359 s, while as many as 15 ngspice runs were seen sharing the 8 cores
 
-The README's results table was regenerated from the run of commit 4bcf49f, which names the worst figure of every row on the drawn ring. In that run the rows supply_shift, cell_ratio_drift and cell_ratio_supply missed their limits, as doc/failures/supply-shift-drawn-ring.md and doc/failures/cell-ratio-capacitor.md describe, and release_offset still missed at every corner.
+The README's results table was regenerated from the CI run of commit 79d8adc, which names the worst figure of every row on the drawn ring. That run ended in SIGNOFF OPEN. Its supply_shift and release_offset rows are met at every corner, after the changes that the failure notes "Whole circuit: the drawn ring's code moved 3 LSB over the supply at slow" and "Release delay: offset of the count is −0.1 LSB, not +0.5" describe. The rows cell_ratio_drift and cell_ratio_supply miss by more than in the run of commit 4bcf49f and stay pending (doc/failures/cell-ratio-capacitor.md).

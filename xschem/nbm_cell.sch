@@ -40,7 +40,7 @@ C {lab_pin.sym} 120 320 0 0 {name=l5 lab=switch_middle}
 C {lab_pin.sym} 80 350 0 0 {name=l6 lab=charge_enable}
 C {lab_pin.sym} 120 380 0 0 {name=l7 lab=ramp}
 C {lab_pin.sym} 120 350 0 0 {name=l8 lab=VSS}
-T {L 0.25u for slow headroom; 0.45u wide, so that at slow and 1.08 V the ramp keeps its slope up to the decision and the overshoot does not move with VDD} 150 340 0 0 0.2 0.2 {}
+T {L 0.25u for slow headroom; 0.45u wide, so that at slow and 1.08 V the ramp keeps its slope up to the decision and the overshoot moves less with VDD} 150 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=Cdelay model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 570 0 0 {name=l9 lab=ramp}
 C {lab_pin.sym} 100 630 0 0 {name=l10 lab=VSS}

@@ -11,3 +11,15 @@ Not traced. A likely cause, not measured, is that the smaller capacitor shortens
 ## 3 Fix
 
 None yet. Both rows stand in signoff/pending with these figures.
+
+## 4 After the ramp-side switch was widened
+
+Mswitch_trip was widened from 0.15 to 0.45 um to hold the whole circuit's code over the supply at slow, as the failure note "Whole circuit: the drawn ring's code moved 3 LSB over the supply at slow" records. The whole circuit's supply shift fell to 1 LSB at most at every corner, but the cell_ratio bench of the CI run of commit 79d8adc printed larger figures for both rows, given below.
+
+| Corner  | Change, worst point          | Supply span at 0 C | Supply span at 70 C |
+|---------|------------------------------|--------------------|---------------------|
+| typical | +1.780% (70 C, 1.32 V)       | 1.616%             | 2.046%              |
+| slow    | +1.023% (70 C, 1.32 V)       | 0.444%             | 1.149%              |
+| fast    | +2.822% (70 C, 1.32 V)       | 2.974%             | 3.563%              |
+
+At fast, 70 C and 1.32 V the bench reads VOPEN at 0.352 V, below VTR at 0.358 V, so its VOPEN is no longer the level at which the ramp stops charging. The hand-run supply decks of the drawn ring showed that the charge a cell takes in one cell delay follows the ramp's peak, which lies above the level at the tap's half rise. The bench reads VOPEN at that half rise. Whether the rows should read the peak has not been settled, and the cause of the larger figures has not been traced further. Both rows stay in signoff/pending with these figures.
