@@ -22,4 +22,4 @@ Four changes made in copies of the extracted netlist were ruled out first. Movin
 
 ## 3 Fix
 
-Mswitch_trip is 0.45 um wide in the cell and in the release replica, drawn in the ring's bottom row. In netlist copies the 0.45 um switch cut the cell delay's change to +0.81% and a 0.8 um one to +0.66%. On the re-extracted ring the supply bench at slow (`signoff sim signoff/nunbiasmeter.toml supply --corner slow`) printed codes 133 at 1.08 V and 132 at 1.32 V, a shift of 1 LSB against 2, and a ripple shift of 1 LSB against 1. The codes at the mid word fall by about 3%, because the ramp now reaches a higher peak at every supply. The remaining shift is about 1.2%, of which the neuron's 0.45% is the loop's supply drift that the pending row tl_law_drift records.
+Mswitch_trip is 0.45 um wide in the cell and in the release replica, drawn in the ring's bottom row. In netlist copies the 0.45 um switch cut the cell delay's change to +0.81% and a 0.8 um one to +0.66%. On the re-extracted ring the supply bench at slow (`signoff sim signoff/nunbiasmeter.toml supply --corner slow`) printed codes 133 at 1.08 V and 132 at 1.32 V, a shift of 1 LSB against 2, and a ripple shift of 1 LSB against 1. The CI run of commit 79d8adc printed a supply shift of 1 LSB at most and a ripple shift of 1 LSB at most at every corner. The codes at the mid word fall by about 3%, because the ramp now reaches a higher peak at every supply. The remaining shift is about 1.2%, of which the neuron's 0.45% is the loop's supply drift that the pending row tl_law_drift records.
