@@ -44,7 +44,7 @@ T {L 0.25u for slow headroom; 0.45u wide, so that at slow and 1.08 V the ramp ke
 C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=Cdelay model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 570 0 0 {name=l9 lab=ramp}
 C {lab_pin.sym} 100 630 0 0 {name=l10 lab=VSS}
-T {27 fF; with the drawn wiring (6.3 fF on the ramp, 28 fF on each tap) the cell delay is that of the former 4.9 um unit} 150 590 0 0 0.2 0.2 {}
+T {27 fF; with the drawn wiring (6.3 fF on the ramp, 28 fF on each tap) the extracted ring's cell delay is 18.8 ns at typical, near the 18.3 ns of the former 4.9 um unit} 150 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 850 0 0 {name=Mclear l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
