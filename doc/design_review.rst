@@ -224,7 +224,7 @@ The review of the first cut gave the findings R11 to R22. Each line below names 
    * - R12
      - The charge stops on a regenerative decision referred to VSS (VTR about 0.42 V, trip gate under 2 fF), the trip load sits on its own line VBT and is cut once the cell has decided, and the neuron uses the same trip devices.
      - cell_delay and neuron design benches; own rows cell_ratio_drift and cell_ratio_supply.
-     - VTR is 0.479, 0.422 and 0.358 V at slow, typical and fast, with VOPEN 2.9 to 4.3% above it. The row cell_ratio_drift is met at every corner, within −0.61 to +0.74%. The row cell_ratio_supply is 0.14 and 0.39% at typical and 0.67 and 0.21% at slow (0 and 70 C), but 0.861 and 0.828% at fast against 0.8%, so it stays pending. These figures are of the cell with the 4.9 um capacitor. On the cell with its 4.0 um capacitor the CI run of commit 4bcf49f printed −1.149 to +1.216% for cell_ratio_drift and up to 1.649% for cell_ratio_supply, both at fast. With Mswitch_trip widened to 0.45 um the CI run of commit 79d8adc printed −1.862 to +2.822% and up to 3.563%, both at fast, and both rows are pending (doc/failures/cell-ratio-capacitor.md).
+     - VTR is 0.479, 0.422 and 0.358 V at slow, typical and fast, with VOPEN 2.9 to 4.3% above it. The row cell_ratio_drift is met at every corner, within −0.61 to +0.74%. The row cell_ratio_supply is 0.14 and 0.39% at typical and 0.67 and 0.21% at slow (0 and 70 C), but 0.861 and 0.828% at fast against 0.8%, so it stays pending. These figures are of the cell with the 4.9 um capacitor. On the cell with its 4.0 um capacitor the CI run of commit 4bcf49f printed −1.149 to +1.216% for cell_ratio_drift and up to 1.649% for cell_ratio_supply, both at fast. With Mswitch_trip widened to 0.45 um the CI run of commit 79d8adc printed −1.862 to +2.822% and up to 3.563%, both at fast. Those figures read VOPEN as the ramp at the tap's half rise, which the ramp passes by up to 21 mV at fast before it stops. Read as the architecture defines it, VOPEN = IC·tD/CD, the same cell gives −0.715 to +0.346% for cell_ratio_drift and at most 0.554% for cell_ratio_supply (``signoff sim signoff/nunbiasmeter.toml cell_ratio`` at each corner), and both rows are met (doc/failures/cell-ratio-capacitor.md, section 5).
    * - R13
      - b is read at FIRE from the continuous count with tN0 included, scaled by the mean delay of the elapsed cells after the first. SRC is held at its handoff level in reset, and the release replica was resized three times, last to 3.75 um for the drawn ring.
      - function bench, b at 16 nA at the words 0, 27 and 63 at every corner; row release_offset.
@@ -256,7 +256,7 @@ The review of the first cut gave the findings R11 to R22. Each line below names 
    * - R20
      - VTR about 0.42 V at typical, with the source switches sized for slow, 0 C, 1.08 V.
      - cell_delay design bench and its crossing run (doc/records/crossings_cell_delay.txt).
-     - VTR is 0.422 V and tD 18.36 ns at typical. At slow VTR is 0.479 V and tD 22.59 ns, and the cell converts at slow, 0 C, 1.08 V (doc/failures/cell-switch-headroom.md). On the present cell with its 4.0 um capacitor the bench gives the same VTR within 0.3 mV and a tD of 12.90 ns at typical and 15.80 ns at slow, short because the bench leaves out the ramp's drawn wiring. The extracted ring gives 18.22 ns at typical and 21.71 ns at slow (ring bench of signoff/nbm_ring.toml).
+     - VTR is 0.422 V and tD 18.36 ns at typical. At slow VTR is 0.479 V and tD 22.59 ns, and the cell converts at slow, 0 C, 1.08 V (doc/failures/cell-switch-headroom.md). On the present cell with its 4.0 um capacitor the bench gives the same VTR within 0.3 mV and a tD of 12.90 ns at typical and 15.80 ns at slow, short because the bench leaves out the ramp's drawn wiring. The extracted ring gave 18.22 ns at typical and 21.71 ns at slow (ring bench of signoff/nbm_ring.toml). With Mswitch_trip 0.45 um wide the bench gives VTR 0.4216 V and tD 13.68 ns at typical and VTR 0.4792 V and tD 16.69 ns at slow (doc/records/cell_delay_corners.txt), and the extracted ring 18.77 ns at typical and 22.47 ns at slow (ring bench of the CI run of commit 79d8adc).
    * - R21
      - The trip load is cut once a cell has decided, and the release replica's source is held on its diode once the replica has decided.
      - power row at typical with the delivered IREF.

@@ -89,10 +89,11 @@ Cslow   slow_tap 0 10f
 * The delay is the second-loop time from the tap rise of cell 1 to that of
 * cell 2, and IC is the source's supply current averaged over that delay.
 * VOPEN is the ramp where TAP rises through half the supply, one gate before
-* the switch drive falls and before the switch's charge kicks the ramp. The
-* static VTR is the slow cell's ramp where its trip node crosses half the
-* supply, read as in the neuron bench. CD is the charge IC tD over VOPEN, and
-* vtr_per_pc is VTR over that charge, the ratio that the code follows.
+* the switch drive falls and before the switch's charge kicks the ramp, and
+* the ramp's peak in the same loop is printed beside it. The static VTR is
+* the slow cell's ramp where its trip node crosses half the supply, read as
+* in the neuron bench. CD is the charge IC tD over VOPEN, and vtr_per_pc is
+* VTR over that charge, the ratio that the code follows.
 * The trip current is the load's charge in one cell event over tD, the ring's
 * mean, since one cell fires every tD; cell_ua is the same for the cell's
 * whole supply, and ring_uw adds the source. The load current is read in the
@@ -126,11 +127,13 @@ meas tran i_load     find @n.xslow.xmload.nsg13_lv_pmos[ids] when v(xslow.trip)=
 meas tran v_source   find v(xsource.source_drain) when v(x2.trip)=$&edge fall=2
 meas tran v_drain    find v(src) when v(x2.trip)=$&edge fall=2
 meas tran v_peak     max v(src) from=t_tap1 to=t_tap3
+meas tran v_top      max v(x2.ramp) from=t_tap1 to=t_next
 meas tran v_hold     find v(src) at=45n
 let td_ns        = (t_tap - t_tap1) * 1e9
 let ic_ua        = abs(i_source) * 1e6
 let vtr          = v_static
 let vopen        = v_open
+let ramp_peak    = v_top
 let overshoot_pc = (v_open - v_static) / v_static * 100
 let vtr_over_vopen = v_static / v_open
 let cd_ff        = ic_ua * td_ns / v_open
@@ -147,6 +150,7 @@ let src_hold     = v_hold
 let first_td     = (t_first - t_start) / (t_tap - t_tap1)
 echo "vtr = $&vtr"
 echo "vopen = $&vopen"
+echo "ramp_peak = $&ramp_peak"
 echo "overshoot_pc = $&overshoot_pc"
 echo "vtr_over_vopen = $&vtr_over_vopen"
 echo "td_ns = $&td_ns"
