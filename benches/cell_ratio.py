@@ -14,8 +14,9 @@
 # because the ramp goes on charging after that edge by an amount that moves
 # with the process, the supply and the temperature.
 #
-# The runs of one corner need only five distinct decks, so each deck runs
-# once and the other runs read its figures.
+# The six runs of one corner ask for 24 decks, of which five to seven are
+# distinct, so each distinct deck runs once and the other runs read its
+# figures.
 
 import os
 import sys

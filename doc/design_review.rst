@@ -224,7 +224,7 @@ The review of the first cut gave the findings R11 to R22. Each line below names 
    * - R12
      - The charge stops on a regenerative decision referred to VSS (VTR about 0.42 V, trip gate under 2 fF), the trip load sits on its own line VBT and is cut once the cell has decided, and the neuron uses the same trip devices.
      - cell_delay and neuron design benches; own rows cell_ratio_drift and cell_ratio_supply.
-     - VTR is 0.479, 0.422 and 0.358 V at slow, typical and fast, with VOPEN 2.9 to 4.3% above it. The row cell_ratio_drift is met at every corner, within −0.61 to +0.74%. The row cell_ratio_supply is 0.14 and 0.39% at typical and 0.67 and 0.21% at slow (0 and 70 C), but 0.861 and 0.828% at fast against 0.8%, so it stays pending. These figures are of the cell with the 4.9 um capacitor. On the cell with its 4.0 um capacitor the CI run of commit 4bcf49f printed −1.149 to +1.216% for cell_ratio_drift and up to 1.649% for cell_ratio_supply, both at fast. With Mswitch_trip widened to 0.45 um the CI run of commit 79d8adc printed −1.862 to +2.822% and up to 3.563%, both at fast. Those figures read VOPEN as the ramp at the tap's half rise, which the ramp passes by up to 21 mV at fast before it stops. Read as the architecture defines it, VOPEN = IC·tD/CD, the same cell gives −0.715 to +0.346% for cell_ratio_drift and at most 0.554% for cell_ratio_supply (``signoff sim signoff/nunbiasmeter.toml cell_ratio`` at each corner), and both rows are met (doc/failures/cell-ratio-capacitor.md, section 5).
+     - VTR is 0.479, 0.422 and 0.358 V at slow, typical and fast, with VOPEN 2.9 to 4.3% above it. The row cell_ratio_drift is met at every corner, within −0.61 to +0.74%. The row cell_ratio_supply is 0.14 and 0.39% at typical and 0.67 and 0.21% at slow (0 and 70 C), but 0.861 and 0.828% at fast against 0.8%, so it stays pending. These figures are of the cell with the 4.9 um capacitor. On the cell with its 4.0 um capacitor the CI run of commit 4bcf49f printed −1.149 to +1.216% for cell_ratio_drift and up to 1.649% for cell_ratio_supply, both at fast. With Mswitch_trip widened to 0.45 um the CI run of commit 79d8adc printed −1.862 to +2.822% and up to 3.563%, both at fast. Those figures read VOPEN as the ramp at the tap's half rise, which the ramp passes by up to 21 mV at fast before it stops. Read as the architecture defines it, VOPEN = IC·tD/CD, the same cell gives −0.715 to +0.346% for cell_ratio_drift and at most 0.554% for cell_ratio_supply (``signoff sim signoff/nunbiasmeter.toml cell_ratio`` at each corner, and the CI run of commit f0df8dd), and both rows are met (doc/failures/cell-ratio-capacitor.md, section 5).
    * - R13
      - b is read at FIRE from the continuous count with tN0 included, scaled by the mean delay of the elapsed cells after the first. SRC is held at its handoff level in reset, and the release replica was resized three times, last to 3.75 um for the drawn ring.
      - function bench, b at 16 nA at the words 0, 27 and 63 at every corner; row release_offset.
@@ -310,6 +310,6 @@ Every whole-circuit bench and the mismatch bench's cell part now simulate the ne
      - 4.704, 5.894 and 3.558 us at typical, slow and fast, inside the 6.5 us of the budget; in the CI run of commit 79d8adc the later READY of the row's two conversions came 4.714, 5.904 and 3.666 us after START
    * - CPU time of the whole CI
      - the same run
-     - 89 minutes on 8 cores with 609 CPU-minutes, against the 45 minutes of the budget; the conversion bench's full-scale conversions took 298, 340 and 314 s of one CPU. The CI run of commit 79d8adc took 108 minutes with 750 CPU-minutes, and its full-scale conversions 375, 394 and 359 s, while as many as 15 ngspice runs were seen sharing the 8 cores
+     - 89 minutes on 8 cores with 609 CPU-minutes, against the 45 minutes of the budget; the conversion bench's full-scale conversions took 298, 340 and 314 s of one CPU. The CI run of commit 79d8adc took 108 minutes with 750 CPU-minutes, and its full-scale conversions 375, 394 and 359 s, while as many as 15 ngspice runs were seen sharing the 8 cores. The CI run of commit f0df8dd, whose cell ratio bench runs each distinct deck of a corner once, took 96 minutes with 659 CPU-minutes, while as many as 25 ngspice runs were seen sharing the 8 cores
 
-The README's results table was regenerated from the CI run of commit 79d8adc, which names the worst figure of every row on the drawn ring. That run ended in SIGNOFF OPEN. Its supply_shift and release_offset rows are met at every corner, after the changes that the failure notes "Whole circuit: the drawn ring's code moved 3 LSB over the supply at slow" and "Release delay: offset of the count is −0.1 LSB, not +0.5" describe. The rows cell_ratio_drift and cell_ratio_supply miss by more than in the run of commit 4bcf49f and stay pending (doc/failures/cell-ratio-capacitor.md).
+The README's results table was regenerated from the CI run of commit f0df8dd, which names the worst figure of every row on the drawn ring. That run ended in SIGNOFF OPEN. Its supply_shift and release_offset rows are met at every corner, after the changes that the failure notes "Whole circuit: the drawn ring's code moved 3 LSB over the supply at slow" and "Release delay: offset of the count is −0.1 LSB, not +0.5" describe. The rows cell_ratio_drift and cell_ratio_supply are met at every corner, at −0.715% and 0.554% at worst, since the bench reads VOPEN from the charge a cell takes (doc/failures/cell-ratio-capacitor.md, section 5). The stretch row standby is missed at 203.1 nA, and its split over the blocks is in doc/failures/cell-standby-crowbar.md, section 4.

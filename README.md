@@ -70,12 +70,12 @@ block that the bench simulates as extracted from its layout.
 | release_offset | at least 0.35, at most 0.65 | 0.4042 | LSB | fast | schematic, nbm_ring extracted | met on the schematic |
 | pin_levels | at least 0 | 40.5 | mV | slow | schematic, nbm_ring extracted | met on the schematic |
 | loop_delay_change | at least -1, at most 1 | 0.7135 | % | typical | schematic, nbm_ring extracted | met on the schematic |
-| cell_ratio_drift | at least -1, at most 1 | 2.8224 | % | fast temp=70 vdd=1.32 | schematic | missed on the schematic |
-| cell_ratio_supply | at most 0.8 | 3.5634 | % | fast temp=70 | schematic | missed on the schematic |
+| cell_ratio_drift | at least -1, at most 1 | -0.7147 | % | fast temp=70 vdd=1.32 | schematic | met on the schematic |
+| cell_ratio_supply | at most 0.8 | 0.5538 | % | slow temp=0 | schematic | met on the schematic |
 
 <!-- end of results -->
 
-The table was generated from the run of .ci/run on a fresh clone of commit 79d8adc. In that run every whole-circuit bench and the mismatch bench simulated the ring as extracted from its layout, marked "schematic, nbm_ring extracted", while the trim array, loop and cell ratio benches simulated schematics alone. The whole run took 108 minutes on 8 cores (750 CPU-minutes).
+The table was generated from the run of .ci/run on a fresh clone of commit f0df8dd. In that run every whole-circuit bench and the mismatch bench simulated the ring as extracted from its layout, marked "schematic, nbm_ring extracted", while the trim array, loop and cell ratio benches simulated schematics alone. The whole run took 96 minutes on 8 cores (659 CPU-minutes).
 
 Rows that are not met, and every part of the specification not built yet, are listed in signoff/pending with their figures and reasons.
 

@@ -46,4 +46,4 @@ The bench now scores the change of VTR/(IC·tD), which is the change of VTR/VOPE
 | slow    | +0.346% (0 C, 1.08 V)    | 0.554%             | 0.101%              |
 | fast    | −0.715% (70 C, 1.32 V)   | 0.442%             | 0.502%              |
 
-Both rows are met at every corner on this reading, against ±1.0% and 0.8%. On the half-rise reading they miss, as section 4 gives.
+Both rows are met at every corner on this reading, against ±1.0% and 0.8%, and the CI run of commit f0df8dd printed the same worst figures. On the half-rise reading they miss, as section 4 gives.
