@@ -54,7 +54,7 @@ set tapbuf_devices {
     input_n       sg13_lv_nmos  0.15  0.13  1  middle         IN             VSS
     output_n      sg13_lv_nmos  0.5   0.13  1  OUT            middle         VSS
     input_p       sg13_lv_pmos  0.3   0.13  1  middle         IN             VDD
-    output_p      sg13_lv_pmos  1     0.13  1  OUT            middle         VDD
+    output_p      sg13_lv_pmos  1     0.26  1  OUT            middle         VDD
 }
 
 # SRC and NRST_B leave the source at its left end, so the cascode and the

@@ -16,12 +16,12 @@ Each leaf is drawn from its device table with the schematic's sizes (w, l, ng), 
 |---|---|---|
 | nbm_cell | 18.62 x 14.57 | 10 NMOS, 7 PMOS, a 4.0 x 4.0 um cap_cmim over the ramp devices in the middle, LAUNCH tied to VSS and ARM to VDD |
 | nbm_cell_first | 18.62 x 14.57 | cell 0, with LAUNCH tied to VDD and ARM to VSS |
-| nbm_tapbuf | 5.46 x 14.57 | 2 NMOS, 2 PMOS, output raised to Metal5 at its right end |
+| nbm_tapbuf | 5.60 x 14.57 | 2 NMOS, 2 PMOS, output raised to Metal5 at its right end |
 | nbm_dummy_cell, nbm_dummy_tapbuf | as the cell and the buffer | the same devices with every NMOS shorted to VSS and every PMOS to VDD, and a shorted cap_cmim |
 | nbm_source | 57.87 x 11.97 | cascode and source PMOS of 10 fingers each, the SRC hold and its switch, the reset inverter that gives NRST_B |
-| nbm_ring | 281.84 x 49.21 | the above, the spine and three 16 x 20.5 um cap_cmim of decoupling |
+| nbm_ring | 283.10 x 49.21 | the above, the spine and three 16 x 20.5 um cap_cmim of decoupling |
 
-The column pitch of the rows is 24.08 um. Each cell's SRC contact drops 3.72 um below the cell's outline to its row's SRC line. The ring's area is 13869 um² in the run of section 5.
+The column pitch of the rows is 24.22 um. Each cell's SRC contact drops 3.72 um below the cell's outline to its row's SRC line. The ring's area is 13931 um² in the run of section 5.
 
 ## 3 Ports
 
@@ -34,7 +34,7 @@ Every port is labelled on metal in the top cell, and the extracted netlist keeps
 
 ## 4 Wiring
 
-Each cell's TAP rises from two band tracks under its row. The forward wire runs to the next cell's PREV and the backward wire to the previous cell's NEXT. After the eighth cell both wires cross the middle to the other row, and since the second row is the first turned, the fold and the wrap are one shape. The script places the PREV, TAP and NEXT pins so that every cell-to-cell wire, fold and wrap included, is 30.55 um long from track to track, and stops with an error if the four kinds of wire differ by more than 1 nm.
+Each cell's TAP rises from two band tracks under its row. The forward wire runs to the next cell's PREV and the backward wire to the previous cell's NEXT. After the eighth cell both wires cross the middle to the other row, and since the second row is the first turned, the fold and the wrap are one shape. The script places the PREV, TAP and NEXT pins so that every cell-to-cell wire, fold and wrap included, is 30.62 um long from track to track, and stops with an error if the four kinds of wire differ by more than 1 nm.
 
 Each tap output leaves its buffer on Metal5, meets the middle line between the rows, turns by 1 um and rises to the top edge. The first row's outputs turn back on themselves at the middle line, so all 16 output wires have the same length.
 
@@ -48,7 +48,7 @@ VBT, VBP and VBPC are each decoupled to VDD by one cap_cmim of 16 x 20.5 um, abo
 
 ## 5 Results
 
-The table below gives the sign-off of `signoff run signoff/nbm_ring.toml` on the cell with its 0.45 um Mswitch_trip, on the layout of `make layout` and the netlist that Magic extracts from it. The ring bench biases the extracted ring from the schematic of nbm_bias at word 27, fed by an ideal 100 nA, and measures 31 cell delays over two loops. Mismatch was not simulated.
+The table below gives the sign-off of `signoff run signoff/nbm_ring.toml` on the cell with its 0.45 um Mswitch_trip and the tap buffer's 0.26 um long output PMOS, on the layout of `make layout` and the netlist that Magic extracts from it. The ring bench biases the extracted ring from the schematic of nbm_bias at word 27, fed by an ideal 100 nA, and measures 31 cell delays over two loops. Mismatch was not simulated.
 
 | Check | Result |
 |---|---|
@@ -64,9 +64,9 @@ The same run's ring bench gives the mean cell delay, the shortest and longest of
 
 | Corner | Mean delay (ns) | Shortest (ns) | Longest (ns) | First delay (ns) | Period (ns) |
 |---|---|---|---|---|---|
-| typical | 18.77 | 18.20 | 19.13 | 21.05 | 300.5 |
-| slow | 22.47 | 21.95 | 22.84 | 27.17 | 359.8 |
-| fast | 15.04 | 14.42 | 15.59 | 18.04 | 240.1 |
+| typical | 18.77 | 18.20 | 19.13 | 21.01 | 301.1 |
+| slow | 22.47 | 21.95 | 22.84 | 27.14 | 360.4 |
+| fast | 15.04 | 14.42 | 15.60 | 17.98 | 239.8 |
 
 The first delay runs from the release line to the second tap output and so holds the release driver and one tap buffer, which the tap-to-tap delays do not. It is left out of the mean. The second loop's mean delay is 0.54% above the first's at typical (18.82 against 18.72 ns), 0.44% at slow and 0.75% below it at fast. Cell 10, the third cell of the second row, is the shortest at every corner. The ring bench's operating point converged through ngspice's dynamic gmin stepping at every corner.
 
