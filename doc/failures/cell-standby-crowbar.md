@@ -28,3 +28,9 @@ The standby bench at fast of the CI run of commit 79d8adc, on the extracted ring
 Within one cell of the ring and its buffer (cell 5), the devices that hold the whole supply while EN is low carry about 8.8 nA together. The trip device Mtrip (two fingers of 0.25 by 0.3 um) carries 3.9 nA, since Mpark holds the trip node at VDD while the ramp is held at VSS. The buffer's output PMOS (1 by 0.13 um) carries 2.5 nA, Mtap_p (0.3 by 0.13 um) 1.0 nA and the charge-enable path about 1 nA. A device's current that only passes on the leakage of another in series is counted once.
 
 The parts outside the ring draw 61.6 nA on their own, above the stretch limit, so longer minimum-length devices in the ring and its buffers cannot meet it alone. The limit needs the supply of the ring and its buffers cut while EN is low, or thick-oxide devices in the leaking places, and the same in the loop and the top level. No cut was made. Any change of the ring's devices needs the ring redrawn and extracted and a whole sign-off run to show that no met row moved, and the standby row stays a missed stretch row.
+
+## 5 The tap buffer's output PMOS lengthened
+
+Of the leaking devices of section 4, the tap buffer's output PMOS is the only one outside the cell's timing path, since it drives only the tap output to the control. Its length was raised from 0.13 to 0.26 um in the schematic and the layout script. The same hand-run deck with that device lengthened in the extracted netlist printed 170.4 nA, of which 108.8 nA in the ring, so each buffer leaks about 2.0 nA less. After the ring was redrawn and re-extracted, `signoff run signoff/nbm_ring.toml` passed with the mean cell delay unchanged within 0.01% at every corner. The standby bench at fast of the CI run of commit 4e5df3e printed 170.35 nA, against 203.11 nA before, and no other row of that run moved out of its limits.
+
+The remaining minimum-length leakers, Mtap_p and the charge-enable devices, set the cell's decision and its switch, and the trip device sets VTR, so none of them was changed.
