@@ -92,8 +92,9 @@ Cslow   slow_tap 0 10f
 * the switch drive falls and before the switch's charge kicks the ramp, and
 * the ramp's peak in the same loop is printed beside it. The static VTR is
 * the slow cell's ramp where its trip node crosses half the supply, read as
-* in the neuron bench. CD is the charge IC tD over VOPEN, and vtr_per_pc is
-* VTR over that charge, the ratio that the code follows.
+* in the neuron bench. cd_ff is the charge IC tD over the VOPEN read at the
+* half rise, and vtr_per_pc is VTR over that charge, the ratio that the code
+* follows and that the cell_ratio rows score.
 * The trip current is the load's charge in one cell event over tD, the ring's
 * mean, since one cell fires every tD; cell_ua is the same for the cell's
 * whole supply, and ring_uw adds the source. The load current is read in the

@@ -54,8 +54,8 @@ The table below gives the sign-off of `signoff run signoff/nbm_ring.toml` on the
 |---|---|
 | drc | no violation in the kit's KLayout decks (antenna and density rules not run) |
 | lvs | 361 devices and 22 ports match |
-| ring_dnl, typical | 0.0303 LSB, limit 0.75 |
-| ring_dnl, slow | 0.0233 LSB |
+| ring_dnl, typical | 0.0304 LSB, limit 0.75 |
+| ring_dnl, slow | 0.0234 LSB |
 | ring_dnl, fast | 0.0416 LSB |
 | fault ring_half_cap | caught by lvs, cap_cmim area 8 um² in the layout against 16 um² |
 | last line | SIGNOFF PASS |

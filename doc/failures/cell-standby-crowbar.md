@@ -27,7 +27,7 @@ The standby bench at fast of the CI run of commit 79d8adc, on the extracted ring
 
 Within one cell of the ring and its buffer (cell 5), the devices that hold the whole supply while EN is low carry about 8.8 nA together. The trip device Mtrip (two fingers of 0.25 by 0.3 um) carries 3.9 nA, since Mpark holds the trip node at VDD while the ramp is held at VSS. The buffer's output PMOS (1 by 0.13 um) carries 2.5 nA, Mtap_p (0.3 by 0.13 um) 1.0 nA and the charge-enable path about 1 nA. A device's current that only passes on the leakage of another in series is counted once.
 
-The parts outside the ring draw 61.6 nA on their own, above the stretch limit, so longer minimum-length devices in the ring and its buffers cannot meet it alone. The limit needs the supply of the ring and its buffers cut while EN is low, or thick-oxide devices in the leaking places, and the same in the loop and the top level. No cut was made. Any change of the ring's devices needs the ring redrawn and extracted and a whole sign-off run to show that no met row moved, and the standby row stays a missed stretch row.
+The parts outside the ring draw 61.6 nA on their own, above the stretch limit, so longer minimum-length devices in the ring and its buffers cannot meet it alone. The limit needs the supply of the ring and its buffers cut while EN is low, or thick-oxide devices in the leaking places, and the same in the loop and the top level. Section 5 gives the one cut that was made. Any change of the ring's devices needs the ring redrawn and extracted and a whole sign-off run to show that no met row moved, and the standby row stays a missed stretch row.
 
 ## 5 The tap buffer's output PMOS lengthened
 
