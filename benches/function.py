@@ -2,9 +2,9 @@
 # function.py
 # Whole-circuit conversion at 128 nA, mid trim word
 # ============================================================================
-# Also prints the delivered currents, both pin levels, the cell delay of the
-# first and last loop, and the count offset b from the continuous count at
-# FIRE, at 16 nA and the words 0, 27 and 63.
+# Also prints the currents that the sinks drew, both pin levels, the cell
+# delay of the first and last loop, and the count offset b from the
+# continuous count at FIRE, at 16 nA and the words 0, 27 and 63.
 
 import sys
 from pathlib import Path

@@ -4,11 +4,12 @@
 * ============================================================================
 * The supply reaches the macro through 1 ohm. IX and IREF are sunk by the
 * cascoded sinks of nbm_sink.spice, within 0.5% of their request over the
-* pins' level range, with 1 pF on each pin. A 0 V source in series with each
-* pin measures the current that the macro delivers. The digital pins are
-* driven by kit buffers, and every output is loaded by a kit buffer input.
-* Drivers and loads run from VBENCH, so the macro's supply current is the
-* current of VSUP alone.
+* pins' level range, with 1 pF on each pin. A 0 V source between each pin
+* capacitor and its sink measures the current that the sink draws, so the
+* charge that the macro moves on the pin capacitor during a conversion does
+* not count as input current. The digital pins are driven by kit buffers,
+* and every output is loaded by a kit buffer input. Drivers and loads run
+* from VBENCH, so the macro's supply current is the current of VSUP alone.
 
 .subckt nbm_fixture VSUP VBENCH EN_IN START_IN TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3
 + TRIM_IN4 TRIM_IN5 VDD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 READY
@@ -22,12 +23,12 @@ rsupply VSUP VDD 1
 * ----------------------------------------------------------------------------
 * Current sinks
 * ----------------------------------------------------------------------------
+cix    IX        0         1p
 vix    IX        IX_SINK   0
-cix    IX_SINK   0         1p
 xixs   IX_SINK   VBENCH    nbm_sink current={ix}
 
+ciref  IREF      0         1p
 viref  IREF      IREF_SINK 0
-ciref  IREF_SINK 0         1p
 xirefs IREF_SINK VBENCH    nbm_sink current={iref}
 
 * ----------------------------------------------------------------------------

@@ -3,13 +3,15 @@
 # Code error after the production trim
 # ============================================================================
 # The product trim procedure runs on simulated conversions at 27 C and 1.2 V
-# on the corner's process. The trimmed word is then converted at 16, 64 and
-# 255 nA at the row's supply and temperature. Each error is scored against
-# 100 IX/IREF of the currents that the fixture delivered in the same run.
+# on the corner's process. The trimmed word is then converted at 16, 16.25,
+# 64 and 255 nA at the row's supply and temperature, and at 16 and 16.25 nA at
+# the trim point as well. Each error is scored against 100 IX/IREF of the
+# currents that the fixture's sinks drew in the same run.
 #
 # A die is trimmed once and then used at every supply and temperature, so the
-# runs of one corner share one trim. The first run to ask takes it, and the
-# others read its readings, because their trim decks are the same.
+# runs of one corner share one trim and one set of conversions at the trim
+# point. The first run to ask takes them, and the others read its results,
+# because their decks are the same.
 
 import sys
 from pathlib import Path
@@ -19,8 +21,9 @@ from nbm import runner, trim
 
 TRIM_VDD  = 1.2
 TRIM_TEMP = 27
-CURRENTS  = (16, 64, 255)      # nA
-SHARED    = "shared_trim"      # beside the runs of the bench
+CURRENTS  = (16, 16.25, 64, 255)   # nA
+LOW_END   = (16, 16.25)            # nA, also converted at the trim point
+SHARED    = "shared_trim"          # beside the runs of the bench
 
 
 def trim_job(folder, current, word):
@@ -61,6 +64,52 @@ def take_trim(folder):
     return "\n".join(lines) + "\n"
 
 
+def figure_name(current):
+    return f"{current:g}".replace(".", "_")
+
+
+def check_jobs(folder, currents, word, vdd, temp, suffix=""):
+    return [(runner.Conversion(current * 1e-9, word, vdd, temp),
+             folder / f"check_{figure_name(current)}nA{suffix}",
+             f"check_{figure_name(current)}nA{suffix}") for current in currents]
+
+
+def format_checks(currents, results):
+    """Lines of 'current_nA code t_conv_us ix iref v_ix v_iref' of the trim point."""
+    lines = []
+    for current, result in zip(currents, results):
+        r = result.readings[0]
+        lines.append(f"{current:g} {r.code} {r.t_conv_us!r} {r.ix!r} {r.iref!r} {r.v_ix!r} {r.v_iref!r}")
+    return "\n".join(lines) + "\n"
+
+
+def parse_checks(text, source, currents):
+    """Readings of format_checks by current; a garbled or missing line fails."""
+    readings = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            if len(fields) != 7:
+                raise ValueError
+            current = float(fields[0])
+            reading = runner.Reading(int(fields[1]), *(float(field) for field in fields[2:]))
+        except ValueError:
+            raise runner.SimulationError(f"{source}:{number}: garbled conversion {line.strip()!r}") from None
+        readings[current] = reading
+    missing = [f"{current:g} nA" for current in currents if current not in readings]
+    if missing:
+        raise runner.SimulationError(f"{source}: no conversion at {', '.join(missing)}")
+    return readings
+
+
+def print_reading(name, reading):
+    print(f"code_{name} = {reading.code}")
+    print(f"ideal_{name} = {reading.ideal:.3f}")
+    print(f"error_{name}_lsb = {abs(reading.error):.3f}")
+
+
 def body():
     folder, vdd, temp = runner.bench_point()
 
@@ -78,14 +127,29 @@ def body():
     print(f"word = {result.word}")
     print(f"die_gain = {result.gain:.4f}")
 
-    # Code error
-    jobs = [(runner.Conversion(current * 1e-9, result.word, vdd, temp), folder / f"check_{current}nA",
-             f"check_{current}nA") for current in CURRENTS]
-    for current, checked in zip(CURRENTS, runner.convert_all(jobs)):
-        reading = checked.readings[0]
-        print(f"code_{current} = {reading.code}")
-        print(f"ideal_{current} = {reading.ideal:.3f}")
-        print(f"error_{current}_lsb = {abs(reading.error):.3f}")
+    # Low end at the trim point, once a corner
+    low_key = f"{key}_low_end"
+    text, taken_here = runner.shared(
+        folder.parent / SHARED, low_key,
+        lambda: format_checks(LOW_END, runner.convert_all(
+            check_jobs(folder, LOW_END, result.word, TRIM_VDD, TRIM_TEMP, "_trim_point"))))
+    if not taken_here:
+        print(f"trim point: conversions of {folder.parent / SHARED / low_key}.txt, taken by another run of the corner")
+    at_trim_point = parse_checks(text, f"{SHARED}/{low_key}.txt", LOW_END)
+    low_end = []
+    for current in LOW_END:
+        reading = at_trim_point[current]
+        print_reading(f"{figure_name(current)}_trim_point", reading)
+        low_end.append(abs(reading.error))
+
+    # Code error at the row's point
+    checked = runner.convert_all(check_jobs(folder, CURRENTS, result.word, vdd, temp))
+    for current, check in zip(CURRENTS, checked):
+        reading = check.readings[0]
+        print_reading(figure_name(current), reading)
+        if current in LOW_END:
+            low_end.append(abs(reading.error))
+    print(f"error_low_end_lsb = {max(low_end):.3f}")
 
 
 if __name__ == "__main__":

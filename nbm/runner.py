@@ -4,7 +4,7 @@
 # ============================================================================
 """Writes one deck a conversion around the bench fixture, runs ngspice on one
 thread and reads back the code, the conversion time, the currents that the
-fixture delivered into the pins and the pin levels.
+fixture's sinks drew from the pins and the pin levels.
 
 The deck takes the models, the corner and the cells from the sign-off header
 and netlist of the run, and overrides the supply and temperature where a
@@ -97,10 +97,10 @@ class Conversion:
 
 @dataclass(frozen=True)
 class Reading:
-    """One conversion, with the currents delivered into the pins."""
+    """One conversion, with the currents that the sinks drew from the pins."""
     code: int
     t_conv_us: float
-    ix: float                       # A, delivered over the conversion
+    ix: float                       # A, drawn by the sink over the conversion
     iref: float                     # A
     v_ix: float                     # V, pin level
     v_iref: float                   # V

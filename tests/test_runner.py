@@ -204,7 +204,7 @@ def test_a_second_too_small_step_is_repeated_with_ngspice_own_factor(monkeypatch
     assert "set xtrtol=7\n" in deck and "chgtol=1e-16" in deck
 
 
-def test_reading_is_scored_against_the_delivered_currents(monkeypatch, tmp_path):
+def test_reading_is_scored_against_the_sink_currents(monkeypatch, tmp_path):
     fake_ngspice(monkeypatch, tmp_path, [CONVERSION_LOG])
     reading = runner.convert(runner.Conversion(128e-9, 18, 1.2, 27), tmp_path, "run",
                              header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice").readings[0]

@@ -65,3 +65,73 @@ def test_a_step_takes_the_neighbour_already_converted(monkeypatch, tmp_path):
     text = bench.take_trim(tmp_path)
     assert [sorted(batch) for batch in batches[1:]] == [[(192.0, 25), (192.0, 26)]]
     assert trim.next_step(trim.parse_readings(text)).word == 25
+
+
+# ----------------------------------------------------------------------------
+# Low end
+# ----------------------------------------------------------------------------
+
+def reading(code, ix_na, iref_na=100.0):
+    return runner.Reading(code, 0.4, ix_na * 1e-9, iref_na * 1e-9, 0.6, 0.6)
+
+
+def test_trim_point_conversions_read_back_as_written():
+    bench = load_bench()
+    results = [SimpleNamespace(readings=[reading(17, 16.01)]), SimpleNamespace(readings=[reading(18, 16.26)])]
+    checks = bench.parse_checks(bench.format_checks((16, 16.25), results), "checks", (16, 16.25))
+    assert checks[16.25] == reading(18, 16.26)
+    assert checks[16].error == pytest.approx(17 - 16.01)
+
+
+@pytest.mark.parametrize("text", ["16 17 0.4 1.6e-08 1e-07 0.6\n16.25 18 0.4 1.6e-08 1e-07 0.6 0.6\n",
+                                  "16 17 0.4 1.6e-08 1e-07 0.6 high\n16.25 18 0.4 1.6e-08 1e-07 0.6 0.6\n",
+                                  "16 17 0.4 1.6e-08 1e-07 0.6 0.6\n"])
+def test_garbled_or_missing_trim_point_conversions_fail(text):
+    bench = load_bench()
+    with pytest.raises(runner.SimulationError):
+        bench.parse_checks(text, "checks", (16, 16.25))
+
+
+def run_body(monkeypatch, tmp_path, codes):
+    """Run the bench on a die of unit gain, trimmed at word 27, whose code at
+    each supply and current of the checks is given."""
+    bench = load_bench()
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text(f"* {name}\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    monkeypatch.setenv("SIGNOFF_TEMP", "70")
+    _, readings = sequential(1.0, 0.0)
+    lines = "".join(f"{r.word} {r.current:g} {r.code}\n" for r in readings)
+    monkeypatch.setattr(bench, "take_trim", lambda folder: lines)
+
+    def convert_all(jobs):
+        return [SimpleNamespace(readings=[reading(codes[conversion.vdd, round(conversion.ix * 1e9, 2)],
+                                                  conversion.ix * 1e9)])
+                for conversion, _, _ in jobs]
+
+    monkeypatch.setattr(runner, "convert_all", convert_all)
+    bench.body()
+
+
+def figures(text):
+    return {key: float(value) for key, value in
+            (line.split(" = ") for line in text.splitlines() if " = " in line and "reading" not in line)}
+
+
+@pytest.mark.parametrize("trim_point, row_point, worst", [
+    ((18, 17), (17, 17), 2.0),        # worst at 16 nA at the trim point
+    ((17, 17), (17, 18), 1.75),       # worst at 16.25 nA at the row's point
+])
+def test_low_end_takes_the_worst_of_both_points(monkeypatch, tmp_path, capsys, trim_point, row_point, worst):
+    codes = {(1.2, 16): trim_point[0], (1.2, 16.25): trim_point[1],
+             (1.08, 16): row_point[0], (1.08, 16.25): row_point[1], (1.08, 64): 65, (1.08, 255): 250}
+    run_body(monkeypatch, tmp_path, codes)
+    printed = figures(capsys.readouterr().out)
+    assert printed["word"] == 27
+    assert printed["error_16_trim_point_lsb"] == pytest.approx(trim_point[0] - 16)
+    assert printed["error_16_25_lsb"] == pytest.approx(row_point[1] - 16.25)
+    assert printed["error_255_lsb"] == pytest.approx(5.0)
+    assert printed["error_low_end_lsb"] == pytest.approx(worst)

@@ -1,0 +1,32 @@
+# nbm_tl: IY sagged while the neuron ramped
+
+## 1 Case
+
+The specification allows a code error of 4% of reading plus 1 LSB after one trim, 1.64 LSB at 16 nA and 1.65 LSB at 16.25 nA. The trimmed bench scores every error against 100·IX/IREF of the currents that the fixture's sinks draw, measured by a 0 V source between each pin capacitor and its sink, and converts 16.25 nA beside 16 nA at 27 C and 1.2 V and at the four points of 0 and 70 C with 1.08 and 1.32 V. Its first run on the circuit of commit 66a2e73 (`signoff sim signoff/nunbiasmeter.toml trimmed --corner typical`, schematic with the ring extracted) set word 31 and read the codes below.
+
+| Point | 16 nA | 16.25 nA |
+|---|---|---|
+| 27 C, 1.2 V | 18, error 1.987 LSB | 18, error 1.737 LSB |
+| 0 C, 1.08 V | 18, error 1.982 LSB | 18, error 1.732 LSB |
+| 0 C, 1.32 V | 18, error 1.988 LSB | 18, error 1.738 LSB |
+| 70 C, 1.08 V | 17, error 0.987 LSB | 18, error 1.737 LSB |
+| 70 C, 1.32 V | 17, error 0.993 LSB | 18, error 1.743 LSB |
+
+The errors at 64 and 255 nA stayed within 1.002 LSB. The former fixture measured the current at the pin, on the macro's side of the 1 pF pin capacitor, so the charge that the macro drew from that capacitor during a conversion counted as input current. At 16 nA the pin delivered 16.65 nA while the sink drew 16.01 nA, which hid about 0.6 LSB of the error.
+
+## 2 Cause
+
+Hand-run copies of the conversion deck at typical, 27 C, 1.2 V, 16 nA and word 31, run outside the sign-off tool with a 0 V source in the IY output and the loop's nodes saved, showed the sequence below.
+
+| Figure | Before START | At the end of the ramp |
+|---|---|---|
+| IY out of the loop | 610.6 nA | 551.7 nA |
+| cascode_bias | 0.5143 V | 0.5360 V |
+| y_drain | 0.8253 V | 0.8451 V |
+| VSD of MY | 122.5 mV | 104.4 mV |
+| loop_top | 0.9478 V | 0.9495 V |
+| IX pin | 0.61883 V | 0.61903 V |
+
+cascode_bias, the gate of the cascodes MYC, MYDC and MACC, is the diode MPB at IREF/4, about 1.3 MΩ. The neuron ramps CN from ground to its trip level at up to 1.3 V/us at 16 nA, and the gate-drain capacitance of MYC couples that ramp into cascode_bias, which rose 22 mV during the ramp. y_drain followed it and took MY's drain-source voltage from 122 to 104 mV, which cut IY. As the loop's current fell, the follower MT let loop_top rise 1.7 mV, pin_level and the IX servo lifted the IX pin 0.2 mV, and the charge of the 1 pF pin capacitor passed through MX. From START to READY MX carried 16.65 nA while the sink drew 16.01 nA, and the loop divided IREF² by that larger current as well. IY averaged 569 nA over the ramp against 611 nA before START, so the ramp lasted 7% longer than the current before START gives. At 64 nA the ramp is four times slower and IY fell only from 156.9 to 153.2 nA. The trim at 32 and 192 nA corrects a slope, so it left about 1.3 LSB at 16 nA, and the count at FIRE was 18.04 for 16.0 nA where a centred converter gives 16.5.
+
+The loop's design bench holds IY at a fixed voltage, so the sag never appeared there.
