@@ -14,6 +14,7 @@
 # because their decks are the same.
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -127,12 +128,18 @@ def body():
     print(f"word = {result.word}")
     print(f"die_gain = {result.gain:.4f}")
 
-    # Low end at the trim point, once a corner
-    low_key = f"{key}_low_end"
-    text, taken_here = runner.shared(
-        folder.parent / SHARED, low_key,
-        lambda: format_checks(LOW_END, runner.convert_all(
-            check_jobs(folder, LOW_END, result.word, TRIM_VDD, TRIM_TEMP, "_trim_point"))))
+    # The row's point runs beside the trim point's low end, which the first
+    # run of the corner converts and the others wait for.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        own = pool.submit(runner.convert_all, check_jobs(folder, CURRENTS, result.word, vdd, temp))
+
+        # Low end at the trim point, once a corner
+        low_key = f"{key}_low_end"
+        text, taken_here = runner.shared(
+            folder.parent / SHARED, low_key,
+            lambda: format_checks(LOW_END, runner.convert_all(
+                check_jobs(folder, LOW_END, result.word, TRIM_VDD, TRIM_TEMP, "_trim_point"))))
+        checked = own.result()
     if not taken_here:
         print(f"trim point: conversions of {folder.parent / SHARED / low_key}.txt, taken by another run of the corner")
     at_trim_point = parse_checks(text, f"{SHARED}/{low_key}.txt", LOW_END)
@@ -143,7 +150,6 @@ def body():
         low_end.append(abs(reading.error))
 
     # Code error at the row's point
-    checked = runner.convert_all(check_jobs(folder, CURRENTS, result.word, vdd, temp))
     for current, check in zip(CURRENTS, checked):
         reading = check.readings[0]
         print_reading(figure_name(current), reading)

@@ -218,7 +218,7 @@ The review of the first cut gave the findings R11 to R22. Each line below names 
      - Test or run
      - Result
    * - R11
-     - Cascoded kit NMOS sinks with thick-oxide bottom devices and a 0.25 V bench level, 1 pF and a 0 V source at each pin. Every code error, transfer and power figure uses the delivered currents.
+     - Cascoded kit NMOS sinks with thick-oxide bottom devices and a 0.25 V bench level, 1 pF at each pin and a 0 V source between it and the sink. Every code error, transfer and power figure uses the currents that the sinks draw.
      - sink design bench at three corners (doc/records/sink.txt); function bench; section 5 above.
      - The sinks stay within 0.33% of their request over each pin's level range at every corner, against 1%. The function bench prints IX and IREF as delivered, for example 127.96 and 100.03 nA at typical.
    * - R12
@@ -311,5 +311,8 @@ Every whole-circuit bench and the mismatch bench's cell part now simulate the ne
    * - CPU time of the whole CI
      - the same run
      - 89 minutes on 8 cores with 609 CPU-minutes, against the 45 minutes of the budget; the conversion bench's full-scale conversions took 298, 340 and 314 s of one CPU. The CI run of commit 79d8adc took 108 minutes with 750 CPU-minutes, and its full-scale conversions 375, 394 and 359 s, while as many as 15 ngspice runs were seen sharing the 8 cores. The CI run of commit f0df8dd, whose cell ratio bench runs each distinct deck of a corner once, took 96 minutes with 659 CPU-minutes, while as many as 25 ngspice runs were seen sharing the 8 cores
+   * - trimmed code error at 16 and 16.25 nA, against the sinks' own currents
+     - ``signoff sim signoff/nunbiasmeter.toml trimmed`` at typical, then slow
+     - 1.988 LSB against 1.64, as IY sagged during the ramp; 0.997 and 0.994 LSB with CCB (doc/failures/tl-iy-ramp-sag.md)
 
 The README's results table was regenerated from the CI run of commit 4e5df3e, which names the worst figure of every row on the drawn ring. That run ended in SIGNOFF OPEN. Its supply_shift and release_offset rows are met at every corner, after the changes that the failure notes "Whole circuit: the drawn ring's code moved 3 LSB over the supply at slow" and "Release delay: offset of the count is −0.1 LSB, not +0.5" describe. The rows cell_ratio_drift and cell_ratio_supply are met at every corner, at −0.715% and 0.554% at worst, since the bench reads VOPEN from the charge a cell takes (doc/failures/cell-ratio-capacitor.md, section 5). The stretch row standby is missed at 170.35 nA, down from 203.1 nA after the tap buffer's output PMOS was lengthened to 0.26 um, and its split over the blocks is in doc/failures/cell-standby-crowbar.md, sections 4 and 5. That run took 108 minutes with 695 CPU-minutes.
