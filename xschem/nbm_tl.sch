@@ -113,8 +113,8 @@ C {lab_pin.sym} 2180 400 2 0 {name=l44 lab=VSS}
 T {IREF/4 from bias_n} 2060 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2520 400 0 0 {name=CCB model=cap_cmim w=25.9e-6 l=25.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2520 370 0 0 {name=l183 lab=cascode_bias}
-C {lab_pin.sym} 2520 430 0 0 {name=l184 lab=loop_top}
-T {1 pF to loop_top: holds the cascode gate while the neuron ramp couples in through MYC} 2420 450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2520 430 0 0 {name=l184 lab=VSS}
+T {1 pF: holds the cascode gate while the neuron ramp couples in through MYC; on VSS, so that MPB charges it from 0 V at EN} 2420 450 0 0 0.2 0.2 {}
 T {Bias and loop top} 0 680 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MAB l=0.75u w=10.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

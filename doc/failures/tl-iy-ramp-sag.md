@@ -45,11 +45,13 @@ Each attempt was a hand-run copy of the same deck, outside the sign-off tool, on
 
 With 1 pF cascode_bias rose 3.1 mV over the ramp against 21.7 mV, and the pin delivered 16.09 nA while the sink drew 16.00 nA. IY still falls about 2% at the release, the same share at 16 and at 64 nA, as the charge of the IY node's own capacitance inside the loop would. It acts as a gain, which the trim takes out. At 64 nA IY fell from 156.9 to 153.8 nA.
 
+The 1 pF to loop_top went into commit d581e5b. The trimmed bench passed with it, 0.997 LSB at worst over the three corners in the CI run of that commit, but the function bench's 128 nA run at slow, which had no operating point and started from the supply ramp, read a last loop 2.29% longer than the first, against ±1%. At EN the capacitor carried cascode_bias up with loop_top to about 0.69 V, and MNB then pulled it down to 0.29 V with IREF/4 alone, which took about 20 us at slow, 0 C. A hand-run copy at slow, 0 C, 1.08 V, 16 nA and word 28 read a count of 17.79 with START 20 us after EN and 17.34 after 80 us.
+
 ## 4 Fix
 
-CCB, a 1 pF cap_cmim from cascode_bias to loop_top, holds the cascode gates while the ramp couples in, and it keeps them on the rail that MPB refers them to. It adds 671 um² and no current. In the hand-run decks the count at FIRE for 16.0 nA fell from 18.04 to 17.22 at typical, from 18.045 to 17.14 at fast, 0 C, 1.08 V and word 35, and read 17.27 at slow, 27 C, 1.2 V and word 28. The law error at DC is unchanged, 20 us after EN it is at most 0.1% further from its final value at 16 nA (tl_dc design bench, doc/records/tl_dc.txt), and the IX servo's phase margin rose by 0.4 to 1.7 degrees at the crossings (doc/records/crossings_tl_loop.txt).
+CCB, a 1 pF cap_cmim from cascode_bias to VSS, holds the cascode gates while the ramp couples in. It is at 0 V with EN low, as MPV holds cascode_bias, so MPB charges it from below at EN, where its current is many times IREF/4. It adds 671 um² and no current. The same hand-run copy at slow then read 17.38 after 20 us and 17.34 after 80 us. In the hand-run decks the count at FIRE for 16.0 nA fell from 18.04 to 17.22 at typical (capacitor to loop_top), from 18.045 to 17.14 at fast, 0 C, 1.08 V and word 35 (capacitor to loop_top), and read 17.27 at slow, 27 C, 1.2 V and word 28 (capacitor to loop_top). With the capacitor to VSS the law error at DC is unchanged, 20 us after EN it is within 0.05% of its former value at 16 nA (tl_dc design bench, doc/records/tl_dc.txt), and the IX servo's phase margin moved by −0.4 to +1.0 degrees at the crossings (doc/records/crossings_tl_loop.txt).
 
-The trimmed bench on the mended circuit (`signoff sim signoff/nunbiasmeter.toml trimmed --corner typical`, then `--corner slow`, schematic with the ring extracted) read the figures below.
+The trimmed bench with the capacitor to loop_top (`signoff sim signoff/nunbiasmeter.toml trimmed --corner typical`, then `--corner slow`, schematic with the ring extracted) read the figures below.
 
 | Corner, word | Worst of 16 and 16.25 nA | Where | Codes for 16.0 and 16.25 nA |
 |---|---|---|---|
