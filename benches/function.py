@@ -4,7 +4,10 @@
 # ============================================================================
 # Also prints the currents that the sinks drew, both pin levels, the cell
 # delay of the first and last loop, and the count offset b from the
-# continuous count at FIRE, at 16 nA and the words 0, 27 and 63.
+# continuous count at FIRE, at 16 nA and the words 0, 27 and 63. The offset
+# runs take a 0.5 ns maximum step, because with the 2 ns step of the other
+# runs the FIRE edge moved by up to 2 ns with the ring's phase at FIRE, which
+# is 0.1 LSB of b at fast.
 
 import sys
 from pathlib import Path
@@ -16,6 +19,7 @@ PIN_LOW      = 0.30                # V, the pins' level range
 PIN_HEADROOM = 0.35                # V below VDD
 OFFSET_IX    = 16e-9
 OFFSET_WORDS = (0, 27, 63)
+OFFSET_STEP  = 0.5e-9              # s, maximum step of the offset runs
 
 
 def body():
@@ -25,7 +29,8 @@ def body():
     jobs = [(runner.Conversion(128e-9, runner.MID_WORD, vdd, temp, timing=True), folder / "function", "function")]
     for word in OFFSET_WORDS:
         name = f"offset_w{word}"
-        jobs.append((runner.Conversion(OFFSET_IX, word, vdd, temp, timing=True), folder / name, name))
+        jobs.append((runner.Conversion(OFFSET_IX, word, vdd, temp, timing=True, max_step=OFFSET_STEP),
+                     folder / name, name))
     result, *offsets = runner.convert_all(jobs)
 
     # Main conversion

@@ -485,7 +485,8 @@ def run_conversion(conversion, folder, name, header=None, netlist=None):
     # often with the decks' charge tolerance of 1 fC than with 0.1 fC. The run
     # is then repeated with 0.1 fC, then also with ngspice's own truncation
     # factor, first at the same maximum step and then at smaller ones, which
-    # only changes where the time points fall.
+    # only changes where the time points fall. A repeat never lengthens the
+    # run's own maximum step.
     retries = list(RETRIES)
     while True:
         try:
@@ -501,6 +502,7 @@ def run_conversion(conversion, folder, name, header=None, netlist=None):
             if "Timestep too small" not in log or not retries:
                 raise
             trtol, chgtol, max_step = retries.pop(0)
+            max_step = min(max_step, conversion.max_step)
             print(f"runner: {name}: too small a time step, repeated with xtrtol={trtol}, "
                   f"chgtol={chgtol:g} and a {max_step * 1e9:g} ns maximum step", file=sys.stderr)
             conversion = replace(conversion, max_step=max_step, trtol=trtol, chgtol=chgtol)

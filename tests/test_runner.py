@@ -204,6 +204,13 @@ def test_a_second_too_small_step_is_repeated_with_ngspice_own_factor(monkeypatch
     assert "set xtrtol=7\n" in deck and "chgtol=1e-16" in deck
 
 
+def test_a_repeat_keeps_a_finer_maximum_step(monkeypatch, tmp_path):
+    steps = fake_ngspice(monkeypatch, tmp_path, ["Timestep too small"] * 4 + [CONVERSION_LOG])
+    runner.convert(runner.Conversion(16e-9, 0, 1.32, 70, max_step=0.5e-9), tmp_path, "run",
+                   header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice")
+    assert steps == [0.5e-9] * 5
+
+
 def test_reading_is_scored_against_the_sink_currents(monkeypatch, tmp_path):
     fake_ngspice(monkeypatch, tmp_path, [CONVERSION_LOG])
     reading = runner.convert(runner.Conversion(128e-9, 18, 1.2, 27), tmp_path, "run",

@@ -29,3 +29,15 @@ The reading now scales by that mean delay (nbm/waveform.py, with a test of a rin
 | fast    | 0.404       | 0.515        | 0.557        | 1.55–2.88 |
 
 The least margin is 0.054 LSB, at fast and word 0, where the first cell still runs 1.37 cell delays against 1.17 at word 63. A first cell that tracks the later ones over the trim range would widen it.
+
+## 6 Resolution of the offset runs
+
+The offset runs took the runner's maximum step of 2 ns, and at that step the FIRE edge landed up to 2 ns off, by an amount that followed the ring's phase at FIRE. Hand-run copies of the 16 nA deck at fast and word 0, outside the sign-off tool, gave b from 0.315 to 0.427 as IX was stepped from 16.0 to 16.7 nA at the 2 ns step, and from 0.410 to 0.422 at a 0.5 ns or a 0.2 ns step, which agreed within 0.001. The offset runs now take a 0.5 ns maximum step, at about 10% more CPU time. The function bench (`signoff sim signoff/nunbiasmeter.toml function --corner typical,slow,fast`, schematic with the ring extracted, the loop with CCB) then printed the figures below.
+
+| Corner  | b at word 0 | b at word 27 | b at word 63 | tN0, ns   |
+|---------|-------------|--------------|--------------|-----------|
+| typical | 0.495       | 0.547        | 0.582        | 1.23–1.41 |
+| slow    | 0.490       | 0.502        | 0.496        | 1.17–1.22 |
+| fast    | 0.410       | 0.549        | 0.715        | 2.87–3.27 |
+
+Word 63 at fast misses 0.65. It missed before the loop changed too: a hand-run copy of the circuit of commit 66a2e73 at fast, word 63 and 16 nA gave 0.678 at the 0.5 ns step and 0.566 at 2 ns. At fast tN0 is about 3 ns, which is 0.29 cell delays at word 63 against 0.15 at word 0, so the spread over the words is about 0.3 LSB, the whole width of the row. The row stands in signoff/pending. A shorter neuron latency at fast would narrow the spread, and it has not been tried.
