@@ -3,8 +3,9 @@
 # Whole-circuit conversions in ngspice for the command benches
 # ============================================================================
 """Writes one deck a conversion around the bench fixture, runs ngspice on one
-thread and reads back the code, the conversion time, the currents that the
-fixture's sinks drew from the pins and the pin levels.
+thread, with never more runs at once than cores, and reads back the code,
+the conversion time, the currents that the fixture's sinks drew from the
+pins and the pin levels.
 
 The deck takes the models, the corner and the cells from the sign-off header
 and netlist of the run, and overrides the supply and temperature where a
@@ -17,6 +18,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -56,6 +58,9 @@ EDGE_PROBES   = {"release":        ("v(xfixture.xdut.nrst)", True),
                  "decision":       ("v(xfixture.xdut.xcore.xneuron.trip)", False),
                  "fire":           ("v(xfixture.xdut.fire)", True)}
 FIGURE        = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+SLOTS         = ROOT / "build" / "ngspice_slots"   # lock files shared by every bench
+SLOT_COUNT    = os.cpu_count() or 1
+SLOT_WAIT     = 0.2             # s, between looks for a free slot
 
 
 class SimulationError(RuntimeError):
@@ -273,6 +278,25 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def take_slot():
+    """One of SLOT_COUNT lock files, held with flock, once one is free.
+
+    Every ngspice run of every command bench takes a slot, so that no more
+    simulations run than there are cores. Beyond that they only slow each
+    other down: sixteen conversions on eight cores took a quarter more CPU
+    time each than eight."""
+    SLOTS.mkdir(parents=True, exist_ok=True)
+    while True:
+        for k in range(SLOT_COUNT):
+            slot = open(SLOTS / f"slot{k}", "a")
+            try:
+                fcntl.flock(slot, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return slot
+            except BlockingIOError:
+                slot.close()
+        time.sleep(SLOT_WAIT)
+
+
 def run_deck(text, folder, name, needed):
     """Run one deck in its own folder and return the figures it printed,
     with the CPU seconds that ngspice took as cpu_s.
@@ -284,8 +308,11 @@ def run_deck(text, folder, name, needed):
     write_spiceinit(folder)
     (folder / f"{name}.sp").write_text(text)
     out_path, err_path = folder / f"{name}.out", folder / f"{name}.err"
-    with open(out_path, "w") as out, open(err_path, "w") as err:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=err)
+    # ngspice inherits the slot, so the slot stays taken until ngspice ends,
+    # even if this process dies first.
+    with take_slot() as slot, open(out_path, "w") as out, open(err_path, "w") as err:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=err,
+                                   pass_fds=(slot.fileno(),))
         # wait4 reaps the process for its CPU time, so Popen is told its exit code.
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)

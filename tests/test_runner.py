@@ -3,6 +3,7 @@
 # Tests of the whole-circuit conversion runner
 # ============================================================================
 
+import threading
 from dataclasses import replace
 
 import pytest
@@ -425,3 +426,50 @@ def test_a_netlist_without_the_ring_has_no_active_copy(tmp_path):
     netlist.write_text(".subckt other a\n.ends\n")
     with pytest.raises(runner.SimulationError):
         runner.active_netlist(netlist, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Slots
+# ----------------------------------------------------------------------------
+
+def test_no_more_slots_are_taken_than_there_are(monkeypatch, tmp_path):
+    monkeypatch.setattr(runner, "SLOTS", tmp_path / "slots")
+    monkeypatch.setattr(runner, "SLOT_COUNT", 2)
+    monkeypatch.setattr(runner, "SLOT_WAIT", 0.01)
+    first, second = runner.take_slot(), runner.take_slot()
+    taken = []
+    waiter = threading.Thread(target=lambda: taken.append(runner.take_slot()))
+    waiter.start()
+    waiter.join(0.3)
+    assert not taken
+    second.close()
+    waiter.join(2)
+    assert len(taken) == 1
+    first.close()
+    taken[0].close()
+
+
+FAKE_NGSPICE = """#!/usr/bin/env python3
+import fcntl, pathlib, sys
+held = 0
+for path in sorted(pathlib.Path(sys.argv[3]).glob("slot*")):
+    with open(path, "a") as slot:
+        try:
+            fcntl.flock(slot, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            held += 1
+print(f"held = {held}")
+"""
+
+
+def test_ngspice_runs_in_a_slot_and_frees_it(monkeypatch, tmp_path):
+    slots = tmp_path / "slots"
+    monkeypatch.setattr(runner, "SLOTS", slots)
+    monkeypatch.setattr(runner, "SLOT_COUNT", 3)
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "ngspice").write_text(FAKE_NGSPICE.replace("sys.argv[3]", repr(str(slots))))
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{runner.os.environ['PATH']}")
+    assert runner.run_deck("* deck\n", tmp_path / "run", "deck", ["held"])["held"] == 1
+    assert runner.run_deck("* deck\n", tmp_path / "run", "deck", ["held"])["held"] == 1

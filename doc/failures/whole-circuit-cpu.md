@@ -40,3 +40,7 @@ The settings design bench then compared the deck settings (trap, truncation fact
 With 1 fC, five of the twelve checks of the trimmed bench at typical and the supply and temperature ends stopped on a too-small time step, at 64 and at 255 nA (`signoff sim signoff/nunbiasmeter.toml trimmed --corner typical` at the four ends). Hand-run copies stopped between 0.07 and 0.55 us after START, and one at 255 nA only after 241 s of CPU. The nine points of the settings bench, the eleven of the supply bench at slow and the start-up run at slow and 255 nA did not stop. The runner therefore repeats a stopped run first with 0.1 fC, the tolerance of doc/failures/ring-decision-time-step.md, and only then with ngspice's own truncation factor of 7, which in the hand-run copies took about twice the CPU time of a factor of 10.
 
 The run of .ci/run on a fresh clone of commit 4bcf49f, with these changes, ended after 89 minutes on 8 cores with 609 CPU-minutes, against the CI budget of 45 minutes. Its conversion bench took 298, 340 and 314 s of one CPU for the full-scale conversion at typical, slow and fast. For most of its first 30 minutes fewer than eight simulations ran, because sign-off gave all eight of its places to trimmed runs, six of which waited for their corner's trim, and the start-up, supply and power benches only started after the trimmed runs had ended. A trim's verify now runs beside its two neighbouring words, so that a step of the procedure finds its reading already taken, using cores that were idle in that phase. A second run of .ci/run on a fresh clone of commit bf68e26 also gave sign-off 12 places on the 8 cores and ran the four points of each cell_ratio run side by side. Its trims of all three corners ended 18 minutes after the sign-off run began, but the later benches then shared the cores about four ways at once, and the power bench, whose three back-to-back conversions run in one ngspice, had simulated only 15.2 us of its 42.9 us after 41 minutes, against its 60-minute time-out. Both of those changes were therefore taken back, and the power bench's time-out is now 90 minutes.
+
+## 6 One ngspice a core
+
+The run of .ci/run on a fresh clone of commit d581e5b took 121 minutes with 833 CPU-minutes, over the 120 minutes that CI allows, after the trimmed bench had gained its conversions at 16.25 nA and at the trim point. Sign-off runs several command benches at once and each converts up to four decks at a time, so 15 to 25 ngspice processes often shared the 8 cores. Sixteen copies of one 16 nA conversion at fast, run at once on the 8 cores outside the sign-off tool, took 77.9 s of CPU each, against 61.6 s when eight ran. Every ngspice run of the command benches now takes one of as many slots as cores, a lock file held with flock in build/ngspice_slots, and ngspice inherits it, so the slot is freed when ngspice ends for any reason.
