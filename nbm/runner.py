@@ -471,12 +471,13 @@ def read_timing(path, vdd, start):
     return waveform.timing(taps, **edges)
 
 
-def convert_all(jobs):
+def convert_all(jobs, workers=WORKERS):
     """Results of convert for (conversion, folder, name) jobs, in their order.
 
-    WORKERS conversions run at once, each ngspice on one thread in its own
-    folder, so that a bench of many conversions ends within its time-out."""
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    Up to workers conversions run at once, each ngspice on one thread in its
+    own folder and in a slot of its own, so that a bench of many conversions
+    ends within its time-out."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(convert, conversion, folder, name) for conversion, folder, name in jobs]
         return [future.result() for future in futures]
 

@@ -25,7 +25,7 @@ def fake_die(monkeypatch, gain, offset):
     """convert_all on a die of code = gain g(w)/g(27) I + offset, with its batches."""
     batches = []
 
-    def convert_all(jobs):
+    def convert_all(jobs, workers=runner.WORKERS):
         batch = [(round(conversion.ix * 1e9, 6), conversion.word) for conversion, _, _ in jobs]
         batches.append(batch)
         return [SimpleNamespace(readings=[SimpleNamespace(
@@ -68,52 +68,36 @@ def test_a_step_takes_the_neighbour_already_converted(monkeypatch, tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Low end
+# Checks at the four points
 # ----------------------------------------------------------------------------
 
 def reading(code, ix_na, iref_na=100.0):
     return runner.Reading(code, 0.4, ix_na * 1e-9, iref_na * 1e-9, 0.6, 0.6)
 
 
-def test_trim_point_conversions_read_back_as_written():
-    bench = load_bench()
-    results = [SimpleNamespace(readings=[reading(17, 16.01)]), SimpleNamespace(readings=[reading(18, 16.26)])]
-    checks = bench.parse_checks(bench.format_checks((16, 16.25), results), "checks", (16, 16.25))
-    assert checks[16.25] == reading(18, 16.26)
-    assert checks[16].error == pytest.approx(17 - 16.01)
-
-
-@pytest.mark.parametrize("text", ["16 17 0.4 1.6e-08 1e-07 0.6\n16.25 18 0.4 1.6e-08 1e-07 0.6 0.6\n",
-                                  "16 17 0.4 1.6e-08 1e-07 0.6 high\n16.25 18 0.4 1.6e-08 1e-07 0.6 0.6\n",
-                                  "16 17 0.4 1.6e-08 1e-07 0.6 0.6\n"])
-def test_garbled_or_missing_trim_point_conversions_fail(text):
-    bench = load_bench()
-    with pytest.raises(runner.SimulationError):
-        bench.parse_checks(text, "checks", (16, 16.25))
-
-
-def run_body(monkeypatch, tmp_path, codes):
+def run_body(monkeypatch, tmp_path, codes, drop=0):
     """Run the bench on a die of unit gain, trimmed at word 27, whose code at
-    each supply and current of the checks is given."""
+    each point and current is codes[vdd, temp, current], else the nearest to
+    the current. drop leaves out that many of the last check results."""
     bench = load_bench()
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text(f"* {name}\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.08")
-    monkeypatch.setenv("SIGNOFF_TEMP", "70")
+    monkeypatch.setenv("SIGNOFF_TEMP", "0")
     _, readings = sequential(1.0, 0.0)
     lines = "".join(f"{r.word} {r.current:g} {r.code}\n" for r in readings)
     monkeypatch.setattr(bench, "take_trim", lambda folder: lines)
+    batches = []
 
-    def convert_all(jobs):
-        return [SimpleNamespace(readings=[reading(codes[conversion.vdd, round(conversion.ix * 1e9, 2)],
-                                                  conversion.ix * 1e9)])
-                for conversion, _, _ in jobs]
+    def convert_all(jobs, workers=runner.WORKERS):
+        batches.append([(c.vdd, c.temp, round(c.ix * 1e9, 2), c.word) for c, _, _ in jobs])
+        results = [SimpleNamespace(readings=[reading(
+                       codes.get((c.vdd, c.temp, round(c.ix * 1e9, 2)), round(c.ix * 1e9)), c.ix * 1e9)])
+                   for c, _, _ in jobs]
+        return results[:len(results) - drop]
 
     monkeypatch.setattr(runner, "convert_all", convert_all)
     bench.body()
+    return batches
 
 
 def figures(text):
@@ -121,17 +105,55 @@ def figures(text):
             (line.split(" = ") for line in text.splitlines() if " = " in line and "reading" not in line)}
 
 
-@pytest.mark.parametrize("trim_point, row_point, worst", [
-    ((18, 17), (17, 17), 2.0),        # worst at 16 nA at the trim point
-    ((17, 17), (17, 18), 1.75),       # worst at 16.25 nA at the row's point
-])
-def test_low_end_takes_the_worst_of_both_points(monkeypatch, tmp_path, capsys, trim_point, row_point, worst):
-    codes = {(1.2, 16): trim_point[0], (1.2, 16.25): trim_point[1],
-             (1.08, 16): row_point[0], (1.08, 16.25): row_point[1], (1.08, 64): 65, (1.08, 255): 250}
-    run_body(monkeypatch, tmp_path, codes)
+def test_every_current_is_converted_at_the_four_points_and_the_trim_point(monkeypatch, tmp_path, capsys):
+    batches = run_body(monkeypatch, tmp_path, {})
+    assert len(batches) == 1
+    expected = {(1.2, 27, 16.0), (1.2, 27, 16.25)}
+    expected |= {(vdd, temp, current) for vdd in (1.08, 1.32) for temp in (0, 70)
+                 for current in (16.0, 16.25, 64.0, 255.0)}
+    assert {(vdd, temp, current) for vdd, temp, current, _ in batches[0]} == expected
+    assert len(batches[0]) == len(expected)
+    assert {word for *_, word in batches[0]} == {27}
     printed = figures(capsys.readouterr().out)
     assert printed["word"] == 27
+    assert printed["code_64_1v32_70c"] == 64
+    assert printed["error_16_lsb"] == 0
+
+
+@pytest.mark.parametrize("first, second", [(66, 62), (62, 66), (64, 67), (67, 64)])
+def test_worst_of_the_four_points_either_way(monkeypatch, tmp_path, capsys, first, second):
+    run_body(monkeypatch, tmp_path, {(1.08, 0, 64.0): first, (1.32, 70, 64.0): second})
+    printed = figures(capsys.readouterr().out)
+    assert printed["error_64_1v08_0c_lsb"] == pytest.approx(abs(first - 64))
+    assert printed["error_64_1v32_70c_lsb"] == pytest.approx(abs(second - 64))
+    assert printed["error_64_lsb"] == pytest.approx(max(abs(first - 64), abs(second - 64)))
+
+
+@pytest.mark.parametrize("trim_point, four_points, worst", [
+    ((18, 17), (17, 17), 2.0),        # worst at 16 nA at the trim point
+    ((17, 17), (17, 18), 1.75),       # worst at 16.25 nA at 1.32 V and 0 C
+])
+def test_low_end_takes_the_worst_with_the_trim_point(monkeypatch, tmp_path, capsys, trim_point, four_points, worst):
+    codes = {(1.2, 27, 16.0): trim_point[0], (1.2, 27, 16.25): trim_point[1],
+             (1.32, 0, 16.0): four_points[0], (1.32, 0, 16.25): four_points[1]}
+    run_body(monkeypatch, tmp_path, codes)
+    printed = figures(capsys.readouterr().out)
     assert printed["error_16_trim_point_lsb"] == pytest.approx(trim_point[0] - 16)
-    assert printed["error_16_25_lsb"] == pytest.approx(row_point[1] - 16.25)
-    assert printed["error_255_lsb"] == pytest.approx(5.0)
+    assert printed["error_16_25_1v32_0c_lsb"] == pytest.approx(four_points[1] - 16.25)
+    assert printed["error_16_lsb"] == pytest.approx(four_points[0] - 16)
     assert printed["error_low_end_lsb"] == pytest.approx(worst)
+
+
+def test_a_missing_point_fails(monkeypatch, tmp_path):
+    with pytest.raises(ValueError):
+        run_body(monkeypatch, tmp_path, {}, drop=1)
+
+
+def test_readings_that_end_before_a_trim_fail(monkeypatch, tmp_path):
+    bench = load_bench()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(bench, "take_trim", lambda folder: "27 32 33\n")
+    with pytest.raises(runner.SimulationError):
+        bench.body()
