@@ -41,22 +41,22 @@ block that the bench simulates as extracted from its layout.
 |---|---|---|---|---|---|---|
 | function_typical | at least 96, at most 160 | 129 | LSB | typical | schematic, nbm_ring extracted | met on the schematic |
 | function_corners | at least 96, at most 160 | 133 | LSB | slow | schematic, nbm_ring extracted | met on the schematic |
-| code_error_16 | at most 1.64 | 1.475 | LSB | slow temp=70 vdd=1.32 | schematic, nbm_ring extracted | met on the schematic |
-| code_error_64 | at most 3.56 | 1.066 | LSB | slow temp=0 vdd=1.08 | schematic, nbm_ring extracted | met on the schematic |
-| code_error_255 | at most 11.2 | 0.773 | LSB | fast temp=70 vdd=1.32 | schematic, nbm_ring extracted | met on the schematic |
-| conversion_time | at most 8 | 5.9043 | us | slow | schematic, nbm_ring extracted | met on the schematic |
-| gain_error_3sigma | at least -25, at most 25 | -18.336 | % | typical, 3sigma of 30 samples | schematic, nbm_ring extracted | met on the schematic |
+| code_error_16 | at most 1.64 | 0.997 | LSB | typical | schematic, nbm_ring extracted | met on the schematic |
+| code_error_64 | at most 3.56 | 1.01 | LSB | fast | schematic, nbm_ring extracted | met on the schematic |
+| code_error_255 | at most 11.2 | 0.823 | LSB | fast | schematic, nbm_ring extracted | met on the schematic |
+| conversion_time | at most 8 | 5.9042 | us | slow | schematic, nbm_ring extracted | met on the schematic |
+| gain_error_3sigma | at least -25, at most 25 | -18.272 | % | typical, 3sigma of 30 samples | schematic, nbm_ring extracted | met on the schematic |
 | trim_span_low | at most -30 | -30.391 | % | typical | schematic | met on the schematic |
 | trim_span_high | at least 30 | 31.367 | % | slow | schematic | met on the schematic |
 | trim_step | at most 1 | 0.98597 | % | fast | schematic | met on the schematic |
 | dnl | at most 0.75 |  | LSB |  |  | not measured |
 | inl | at most 2 |  | LSB |  |  | not measured |
 | ripple_shift | at most 1 | 1 | LSB | typical | schematic, nbm_ring extracted | met on the schematic |
-| supply_shift | at most 2 | 1 | LSB | slow | schematic, nbm_ring extracted | met on the schematic |
-| power | at most 24 | 21.645 | uW | typical | schematic, nbm_ring extracted | met on the schematic |
+| supply_shift | at most 2 | 1 | LSB | typical | schematic, nbm_ring extracted | met on the schematic |
+| power | at most 24 | 21.647 | uW | typical | schematic, nbm_ring extracted | met on the schematic |
 | standby | at most 10 | 170.35 | nA | fast | schematic, nbm_ring extracted | missed on the schematic (stretch) |
 | startup | at most 1 | 0 | LSB | typical ix=16n | schematic, nbm_ring extracted | met on the schematic |
-| loop_phase_margin | at least 45 | 55.145 | deg | slow ix=255n | schematic | met on the schematic |
+| loop_phase_margin | at least 45 | 56.094 | deg | slow ix=255n | schematic | met on the schematic |
 | model_agreement | at most 2 |  | LSB |  |  | not measured |
 | logic_bench | at most 0 | 0 | count | typical | RTL | met |
 | logic_reset | at most 0 | 0 | count | typical | RTL | met |
@@ -67,15 +67,16 @@ block that the bench simulates as extracted from its layout.
 | logic_route | at most 0 |  | count |  |  | not measured |
 | logic_power | no limit |  | uW |  |  | not measured (stretch) |
 | logic_full_scale_end | at most 0 | 0 | count | typical | RTL | met |
-| release_offset | at least 0.35, at most 0.65 | 0.4005 | LSB | fast | schematic, nbm_ring extracted | met on the schematic |
+| release_offset | at least 0.35, at most 0.65 | 0.7145 | LSB | fast | schematic, nbm_ring extracted | missed on the schematic |
+| code_error_low_end | at most 1.64 | 0.997 | LSB | typical | schematic, nbm_ring extracted | met on the schematic |
 | pin_levels | at least 0 | 40.5 | mV | slow | schematic, nbm_ring extracted | met on the schematic |
-| loop_delay_change | at least -1, at most 1 | 0.7468 | % | typical | schematic, nbm_ring extracted | met on the schematic |
+| loop_delay_change | at least -1, at most 1 | 0.7636 | % | typical | schematic, nbm_ring extracted | met on the schematic |
 | cell_ratio_drift | at least -1, at most 1 | -0.7113 | % | fast temp=70 vdd=1.32 | schematic | met on the schematic |
 | cell_ratio_supply | at most 0.8 | 0.5586 | % | slow temp=0 | schematic | met on the schematic |
 
 <!-- end of results -->
 
-The table was generated from the run of .ci/run on a fresh clone of commit 4e5df3e. In that run every whole-circuit bench and the mismatch bench simulated the ring as extracted from its layout, marked "schematic, nbm_ring extracted", while the trim array, loop and cell ratio benches simulated schematics alone. The whole run took 108 minutes on 8 cores (695 CPU-minutes).
+The table was generated from the run of .ci/run on a fresh clone of commit 4a86dc2. In that run every whole-circuit bench and the mismatch bench simulated the ring as extracted from its layout, marked "schematic, nbm_ring extracted", while the trim array, loop and cell ratio benches simulated schematics alone. The trimmed bench trims each corner once at 27 C and 1.2 V and gives the worst of the four points of 1.08 and 1.32 V with 0 and 70 C, and its log names the point of each error. The whole run took 83 minutes on 8 cores (605 CPU-minutes). The benches do not yet print their CPU time, so the run's CPU is not split by bench.
 
 Rows that are not met, and every part of the specification not built yet, are listed in signoff/pending with their figures and reasons.
 

@@ -51,11 +51,14 @@ The 1 pF to loop_top went into commit d581e5b. The trimmed bench passed with it,
 
 CCB, a 1 pF cap_cmim from cascode_bias to VSS, holds the cascode gates while the ramp couples in. It is at 0 V with EN low, as MPV holds cascode_bias, so MPB charges it from below at EN, where its current is many times IREF/4. It adds 671 um² and no current. The same hand-run copy at slow then read 17.38 after 20 us and 17.34 after 80 us. In the hand-run decks the count at FIRE for 16.0 nA fell from 18.04 to 17.22 at typical (capacitor to loop_top), from 18.045 to 17.14 at fast, 0 C, 1.08 V and word 35 (capacitor to loop_top), and read 17.27 at slow, 27 C, 1.2 V and word 28 (capacitor to loop_top). With the capacitor to VSS the law error at DC is unchanged, 20 us after EN it is within 0.05% of its former value at 16 nA (tl_dc design bench, doc/records/tl_dc.txt), and the IX servo's phase margin moved by −0.4 to +1.0 degrees at the crossings (doc/records/crossings_tl_loop.txt).
 
-The trimmed bench with the capacitor to loop_top (`signoff sim signoff/nunbiasmeter.toml trimmed --corner typical`, then `--corner slow`, schematic with the ring extracted) read the figures below.
+With CCB to VSS, the trimmed bench of the run of .ci/run on a fresh clone of commit 4a86dc2 (schematic with the ring extracted) read the figures below at the trim point and the four points.
 
 | Corner, word | Worst of 16 and 16.25 nA | Where | Codes for 16.0 and 16.25 nA |
 |---|---|---|---|
 | typical, 31 | 0.997 LSB | 70 C, 1.32 V | 17 and 17 at all five points |
 | slow, 28 | 0.994 LSB | 70 C, 1.32 V | 17 and 17 at all five points |
+| fast, 35 | 0.996 LSB | 0 C, 1.32 V | 17 and 17, except 16 for 16.0 nA at 70 C |
+
+The same run read 1.010 LSB at worst at 64 nA and 0.823 LSB at 255 nA, and loop_delay_change within ±1% at every corner.
 
 The count at 16 nA still sits about 0.7 LSB above the centre. About 0.3 LSB of that is the bend of the loop's DC law error between 16 and 32 nA, −2.3% and −0.3% at typical, which a trim at 32 and 192 nA cannot follow. It comes from MY's drain-source voltage of about 0.12 V at 625 nA, the loop's own law that the pending row tl_law_drift covers. The rest was not traced.
