@@ -23,8 +23,11 @@ LOW_END   = (16, 16.25)            # nA, also converted at the trim point
 
 
 def trim_job(folder, current, word):
+    """A reading of the trim, which takes a slot before the checks and the
+    other benches, because each step of the trim waits on the last."""
     name = f"trim_{current:g}nA_w{word}"
-    return runner.Conversion(current * 1e-9, word, TRIM_VDD, TRIM_TEMP), folder / name, name
+    return (runner.Conversion(current * 1e-9, word, TRIM_VDD, TRIM_TEMP, priority=True),
+            folder / name, name)
 
 
 def take_trim(folder):

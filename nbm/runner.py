@@ -18,6 +18,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
@@ -59,6 +60,7 @@ EDGE_PROBES   = {"release":        ("v(xfixture.xdut.nrst)", True),
                  "fire":           ("v(xfixture.xdut.fire)", True)}
 FIGURE        = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 SLOTS         = ROOT / "build" / "ngspice_slots"   # lock files shared by every bench
+QUEUE         = SLOTS / "queue"  # one locked file a waiting run, oldest first
 SLOT_COUNT    = os.cpu_count() or 1
 SLOT_WAIT     = 0.2             # s, between looks for a free slot
 
@@ -84,6 +86,7 @@ class Conversion:
     method: str = "trap"            # integration method
     trtol: float = 10               # truncation error factor
     chgtol: float = 1e-15           # C, charge tolerance of the step control
+    priority: bool = False          # takes a free slot ahead of other runs
 
     def first_start(self):
         start = STARTUP_START if self.startup else START_FALL
@@ -278,26 +281,76 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def take_slot():
+def take_slot(priority=False):
     """One of SLOT_COUNT lock files, held with flock, once one is free.
 
     Every ngspice run of every command bench takes a slot, so that no more
     simulations run than there are cores. Beyond that they only slow each
     other down: sixteen conversions on eight cores took a quarter more CPU
-    time each than eight."""
+    time each than eight.
+
+    Waiting runs queue, and only the first in the queue looks for a free
+    slot, so that slots go out in order of asking, priority runs first. Runs
+    that all looked at once took slots at random, and one reading of a trim
+    waited 30 minutes behind later runs."""
     SLOTS.mkdir(parents=True, exist_ok=True)
-    while True:
-        for k in range(SLOT_COUNT):
-            slot = open(SLOTS / f"slot{k}", "a")
-            try:
-                fcntl.flock(slot, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                return slot
-            except BlockingIOError:
-                slot.close()
-        time.sleep(SLOT_WAIT)
+    QUEUE.mkdir(parents=True, exist_ok=True)
+    ticket, path = enqueue(priority)
+    try:
+        while True:
+            if first_in_queue(path.name):
+                slot = free_slot()
+                if slot is not None:
+                    return slot
+            time.sleep(SLOT_WAIT)
+    finally:
+        path.unlink(missing_ok=True)
+        ticket.close()
 
 
-def run_deck(text, folder, name, needed):
+def enqueue(priority):
+    """A queue file, locked before it is seen, named so that names sort in
+    order of priority and then of asking."""
+    name = f"{0 if priority else 1}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+    partial = QUEUE / f"{name}.partial"
+    ticket = open(partial, "w")
+    fcntl.flock(ticket, fcntl.LOCK_EX)
+    partial.rename(QUEUE / name)
+    return ticket, QUEUE / name
+
+
+def first_in_queue(name):
+    """Whether name is the first live entry of the queue. An entry whose lock
+    nobody holds was left by a run that ended while it waited, and is removed."""
+    for entry in sorted(os.listdir(QUEUE)):
+        if entry.endswith(".partial"):
+            continue
+        if entry == name:
+            return True
+        try:
+            with open(QUEUE / entry) as other:
+                fcntl.flock(other, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                (QUEUE / entry).unlink(missing_ok=True)
+        except FileNotFoundError:
+            continue
+        except BlockingIOError:
+            return False
+    raise SimulationError(f"{QUEUE / name}: the queue lost this run's entry")
+
+
+def free_slot():
+    """A slot file held with flock, or None when every slot is taken."""
+    for k in range(SLOT_COUNT):
+        slot = open(SLOTS / f"slot{k}", "a")
+        try:
+            fcntl.flock(slot, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            return slot
+        except BlockingIOError:
+            slot.close()
+    return None
+
+
+def run_deck(text, folder, name, needed, priority=False):
     """Run one deck in its own folder and return the figures it printed,
     with the CPU seconds that ngspice took as cpu_s.
 
@@ -310,7 +363,7 @@ def run_deck(text, folder, name, needed):
     out_path, err_path = folder / f"{name}.out", folder / f"{name}.err"
     # ngspice inherits the slot, so the slot stays taken until ngspice ends,
     # even if this process dies first.
-    with take_slot() as slot, open(out_path, "w") as out, open(err_path, "w") as err:
+    with take_slot(priority) as slot, open(out_path, "w") as out, open(err_path, "w") as err:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=err,
                                    pass_fds=(slot.fileno(),))
         # wait4 reaps the process for its CPU time, so Popen is told its exit code.
@@ -518,7 +571,8 @@ def run_conversion(conversion, folder, name, header=None, netlist=None):
     retries = list(RETRIES)
     while True:
         try:
-            figures = run_deck(deck_text(conversion, header, active), folder, name, needed)
+            figures = run_deck(deck_text(conversion, header, active), folder, name, needed,
+                               conversion.priority)
             break
         except SimulationError:
             log = (Path(folder) / f"{name}.log").read_text()

@@ -3,7 +3,9 @@
 # Tests of the whole-circuit conversion runner
 # ============================================================================
 
+import os
 import threading
+import time
 from dataclasses import replace
 
 import pytest
@@ -162,7 +164,7 @@ def fake_ngspice(monkeypatch, tmp_path, logs):
     """run_deck that writes the next log and fails unless it holds figures."""
     steps = []
 
-    def run_deck(text, folder, name, needed):
+    def run_deck(text, folder, name, needed, priority=False):
         steps.append(float(text.split("\ntran 1n ")[1].split()[2]))
         (tmp_path / "deck.sp").write_text(text)
         log = logs.pop(0)
@@ -447,6 +449,61 @@ def test_no_more_slots_are_taken_than_there_are(monkeypatch, tmp_path):
     assert len(taken) == 1
     first.close()
     taken[0].close()
+
+
+def queued_grants(monkeypatch, tmp_path, priorities):
+    """The order in which waiters of the given priorities, asking one after
+    another while both slots are taken, get a slot once the slots free."""
+    monkeypatch.setattr(runner, "SLOTS", tmp_path / "slots")
+    monkeypatch.setattr(runner, "QUEUE", tmp_path / "slots" / "queue")
+    monkeypatch.setattr(runner, "SLOT_COUNT", 2)
+    monkeypatch.setattr(runner, "SLOT_WAIT", 0.01)
+    held = [runner.take_slot(), runner.take_slot()]
+    granted = []
+
+    def wait(index, priority):
+        slot = runner.take_slot(priority)
+        granted.append(index)
+        held.append(slot)
+
+    waiters = []
+    for index, priority in enumerate(priorities):
+        waiters.append(threading.Thread(target=wait, args=(index, priority)))
+        waiters[-1].start()
+        time.sleep(0.05)
+    assert not granted
+    for _ in priorities:
+        held.pop(0).close()
+        deadline = time.time() + 2
+        while len(held) < 2 and time.time() < deadline:
+            time.sleep(0.01)
+    for waiter in waiters:
+        waiter.join(2)
+    for slot in held:
+        slot.close()
+    return granted
+
+
+def test_slots_go_out_in_order_of_asking(monkeypatch, tmp_path):
+    assert queued_grants(monkeypatch, tmp_path, [False, False, False]) == [0, 1, 2]
+
+
+@pytest.mark.parametrize("priorities, order", [([False, True, False], [1, 0, 2]),
+                                               ([True, False, True], [0, 2, 1])])
+def test_priority_runs_go_first(monkeypatch, tmp_path, priorities, order):
+    assert queued_grants(monkeypatch, tmp_path, priorities) == order
+
+
+def test_an_entry_left_by_an_ended_run_is_passed_over(monkeypatch, tmp_path):
+    monkeypatch.setattr(runner, "SLOTS", tmp_path / "slots")
+    monkeypatch.setattr(runner, "QUEUE", tmp_path / "slots" / "queue")
+    monkeypatch.setattr(runner, "SLOT_COUNT", 1)
+    monkeypatch.setattr(runner, "SLOT_WAIT", 0.01)
+    runner.QUEUE.mkdir(parents=True)
+    (runner.QUEUE / "0-00000000000000000001-1-1").write_text("")
+    slot = runner.take_slot()
+    assert os.listdir(runner.QUEUE) == []
+    slot.close()
 
 
 FAKE_NGSPICE = """#!/usr/bin/env python3
