@@ -315,4 +315,4 @@ Every whole-circuit bench and the mismatch bench's cell part now simulate the ne
      - ``.ci/run`` on a fresh clone of commit 4a86dc2
      - 0.997, 0.994 and 0.996 LSB at typical, slow and fast with CCB (doc/failures/tl-iy-ramp-sag.md)
 
-The README's results table was regenerated from the CI run of commit 4a86dc2, which names the worst figure of every row on the drawn ring. That run ended in SIGNOFF OPEN. Its supply_shift row is met at every corner, after the change that the failure note "Whole circuit: the drawn ring's code moved 3 LSB over the supply at slow" describes. The release_offset row is missed at fast, 0.7145 LSB against 0.65, since its offset runs are resolved to 0.5 ns (doc/failures/release-offset.md, section 6), and stays on the pending list. The rows cell_ratio_drift and cell_ratio_supply are met at every corner, at −0.7113% and 0.5586% at worst, since the bench reads VOPEN from the charge a cell takes (doc/failures/cell-ratio-capacitor.md, section 5). The stretch row standby is missed at 170.35 nA, down from 203.1 nA after the tap buffer's output PMOS was lengthened to 0.26 um, and its split over the blocks is in doc/failures/cell-standby-crowbar.md, sections 4 and 5. That run took 83 minutes with 605 CPU-minutes.
+The README's results table was regenerated from the CI run of commit 5011ad1, which names the worst figure of every row on the drawn ring. That run ended in SIGNOFF OPEN. Its supply_shift row is met at every corner, after the change that the failure note "Whole circuit: the drawn ring's code moved 3 LSB over the supply at slow" describes. The release_offset row is missed at fast, 0.7145 LSB against 0.65, since its offset runs are resolved to 0.5 ns (doc/failures/release-offset.md, section 6), and stays on the pending list. The rows cell_ratio_drift and cell_ratio_supply are met at every corner, at −0.7113% and 0.5586% at worst, since the bench reads VOPEN from the charge a cell takes (doc/failures/cell-ratio-capacitor.md, section 5). The stretch row standby is missed at 170.35 nA, down from 203.1 nA after the tap buffer's output PMOS was lengthened to 0.26 um, and its split over the blocks is in doc/failures/cell-standby-crowbar.md, sections 4 and 5. That run took 76 minutes with 554 CPU-minutes, and the CI run of commit 4a86dc2, with the same figures, 83 minutes with 605 CPU-minutes.

@@ -91,7 +91,7 @@ block that the bench simulates as extracted from its layout.
 
 <!-- end of results -->
 
-The table was generated from the run of .ci/run on a fresh clone of commit 4a86dc2. In that run every whole-circuit bench and the mismatch bench simulated the ring as extracted from its layout, marked "schematic, nbm_ring extracted", while the trim array, loop and cell ratio benches simulated schematics alone. The trimmed bench trims each corner once at 27 C and 1.2 V and gives the worst of the four points of 1.08 and 1.32 V with 0 and 70 C, and its log names the point of each error. The whole run took 83 minutes on 8 cores (605 CPU-minutes). The benches do not yet print their CPU time, so the run's CPU is not split by bench.
+The table was generated from the run of .ci/run on a fresh clone of commit 5011ad1. In that run every whole-circuit bench and the mismatch bench simulated the ring as extracted from its layout, marked "schematic, nbm_ring extracted", while the trim array, loop and cell ratio benches simulated schematics alone. The trimmed bench trims each corner once at 27 C and 1.2 V and gives the worst of the four points of 1.08 and 1.32 V with 0 and 70 C, and its log names the point of each error. The whole run took 76 minutes on 8 cores (554 CPU-minutes). The benches do not yet print their CPU time, so the run's CPU is not split by bench.
 
 Rows that are not met, and every part of the specification not built yet, are listed in signoff/pending with their figures and reasons.
 

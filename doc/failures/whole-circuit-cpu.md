@@ -46,3 +46,5 @@ The run of .ci/run on a fresh clone of commit 4bcf49f, with these changes, ended
 The run of .ci/run on a fresh clone of commit d581e5b took 121 minutes with 833 CPU-minutes, over the 120 minutes that CI allows, after the trimmed bench had gained its conversions at 16.25 nA and at the trim point. Sign-off runs several command benches at once and each converts up to four decks at a time, so 15 to 25 ngspice processes often shared the 8 cores. Sixteen copies of one 16 nA conversion at fast, run at once on the 8 cores outside the sign-off tool, took 77.9 s of CPU each, against 61.6 s when eight ran. Every ngspice run of the command benches now takes one of as many slots as cores, a lock file held with flock in build/ngspice_slots, and ngspice inherits it, so the slot is freed when ngspice ends for any reason.
 
 The trimmed bench is now one run a corner that trims once and then runs its 18 checks at once, each in a slot. The run of .ci/run on a fresh clone of commit 4a86dc2, with the slots and that bench, took 83 minutes with 605 CPU-minutes. Its trimmed runs ended about 55 minutes after the sign-off run began, and 10 of their 68 conversions were repeated, 8 after a too-small time step and 2 from a supply ramp. The budget of 60 minutes and 420 CPU-minutes is not met.
+
+A later run of .ci/run on a fresh clone of commit b102900 showed that slots went out at random, since every waiting run looked for one every 0.2 s. The slow corner's verify neighbour at word 28 wrote its deck at 21:42 and still waited at 22:13, while supply and start-up conversions that asked later ran, and that run was stopped. Waiting runs now queue in build/ngspice_slots/queue, each holding a locked file named by its priority and the time it asked, and only the first live entry looks for a free slot. The trim's readings take priority, because each step waits on the last. The run of .ci/run on a fresh clone of commit 5011ad1 then took 76 minutes with 554 CPU-minutes, and its trimmed runs ended about 46 minutes after the sign-off run began, with the same codes as the run of commit 4a86dc2. The budget of 60 minutes and 420 CPU-minutes is still not met.
